@@ -1,0 +1,69 @@
+Demi-stretch stretch factor and linearity
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/circuits/ds_core.spice
+.include $ROOT/circuits/ds_comparator.spice
+.include $ROOT/circuits/ds_drive.spice
+
+.param tint=1n
+.param tedge=100p
+.param treset=3n
+.param tstart=5n
+
+* supplies and references
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+iref vdda iref 1u
+riref vdda iref 100meg
+ciref iref 0 2p
+vref_source vref_source 0 0.6
+rref vref_source vref 200
+cref vref 0 10p
+
+* commands from bench edges through 50 Ohm
+vreset reset_source 0 pwl(0 {vddd} {treset} {vddd} {treset+tedge} 0)
+rreset reset_source reset_cap 50
+vcharge charge_source 0 pwl(0 0 {tstart-tedge/2} 0 {tstart+tedge/2} {vddd}
++ {tstart+tint-tedge/2} {vddd} {tstart+tint+tedge/2} 0)
+rcharge charge_source charge 50
+vdischarge discharge_source 0 pwl(0 0 {tstart+tint-tedge/2} 0 {tstart+tint+tedge/2} {vddd})
+rdischarge discharge_source discharge 50
+
+* core, comparator and drivers as in demi_stretch
+xcore vdda 0 iref vref cap src_cap_b src_dump_b snk_cap snk_dump rst rst_b vcmp_p vcmp_n ds_core
+xcomparator vdda 0 cap vref vcmp_p vcmp_n cmp_out ds_comparator
+xdrive vddd 0 charge discharge reset_cap cmp_out src_cap_b src_dump_b snk_cap snk_dump rst rst_b comp ds_drive
+cw_src_cap_b src_cap_b 0 8f
+cw_src_dump_b src_dump_b 0 8f
+cw_snk_cap snk_cap 0 8f
+cw_snk_dump snk_dump 0 8f
+cw_rst rst 0 8f
+cw_rst_b rst_b 0 8f
+cw_cmp_out cmp_out 0 5f
+cw_cap cap 0 3f
+
+* synchroniser flop as the load of comp
+xload comp vddd 0 0 vddd vddd comp_q sky130_fd_sc_hd__dfxtp_1
+
+.control
+set num_threads=1
+save v(src_cap_b) v(comp) v(cap)
+let count = 21
+let index = 0
+shell rm -f stretch.dat
+while index < count
+  let interval = 0.3e-9 + index * 0.2e-9
+  * End off the nanosecond grid, where ngspice stalls on a 1e-23 s last step
+  let tstop = 5e-9 + 15 * interval + 20.013e-9
+  alterparam tint = $&interval
+  reset
+  tran 20p $&tstop
+  meas tran gate_on when v(src_cap_b)=0.9 fall=1
+  meas tran gate_off when v(src_cap_b)=0.9 rise=1
+  meas tran trip when v(comp)=0.9 fall=1
+  let stretched = trip - (5e-9 + interval)
+  let gate = gate_off - gate_on
+  echo "$&interval $&gate $&stretched" >> stretch.dat
+  let index = index + 1
+end
+.endc
+.end

@@ -1,0 +1,5 @@
+# Demi-stretch measurements
+
+
+class MeasurementError(ValueError):
+    """Raised when a bench result cannot give a figure."""

@@ -1,0 +1,199 @@
+# Bench post-processing
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from dsmeas import MeasurementError
+from dsmeas.arming import arming_boundary
+from dsmeas.codes import code_error, monotonic
+from dsmeas.fit import stretch_fit
+from dsmeas.frames import assign, gate_intervals, read_codes
+from dsmeas.schedule import convert_frames, power_frames
+from dsmeas.jitter import BOLTZMANN, combine_rms, integrated_rms, window_charge_rms
+from dsmeas.oplog import check_log_file
+from dsmeas.wave import read_table
+
+# Longest input interval and its stretched time
+FULL_SCALE_S = 4.3e-9
+
+
+def environment_float(name):
+    try:
+        return float(os.environ[name])
+    except (KeyError, ValueError) as error:
+        raise MeasurementError(f"{name} is not set to a number") from error
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def read_rows(path, columns, count):
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from error
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if len(fields) != columns:
+            raise MeasurementError(f"{path.name} line {number}: {len(fields)} fields, expected {columns}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasurementError(f"{path.name} line {number}: {error}") from error
+    if len(rows) != count:
+        raise MeasurementError(f"{path.name} holds {len(rows)} rows, expected {count}")
+    return np.array(rows)
+
+
+def stretch(folder):
+    check_log_file(folder / "run.log", analyses=21)
+    rows = read_rows(folder / "stretch.dat", 3, 21)
+    applied, gate, stretched = rows.T
+    print("stretch: interval at the switch gates against the applied one")
+    for row in rows:
+        print(f"  applied {row[0] * 1e9:6.3f} ns  gate {row[1] * 1e9:6.3f} ns  stretched {row[2] * 1e9:7.3f} ns")
+    k, inl = stretch_fit(applied, stretched)
+    k_gate, _ = stretch_fit(gate, stretched)
+    print(f"gate_offset_ps = {np.mean(gate - applied) * 1e12:.2f}")
+    print(f"k_gate = {k_gate:.5f}")
+    print(f"k = {k:.5f}")
+    print(f"inl_pct = {inl:.4f}")
+
+
+def read_named(path, names):
+    values = {}
+    try:
+        lines = path.read_text().split("\n")
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from error
+    for line in filter(None, (line.strip() for line in lines)):
+        fields = line.split()
+        if len(fields) != 2 or fields[0] not in names:
+            raise MeasurementError(f"{path.name}: unexpected line '{line}'")
+        try:
+            values[fields[0]] = float(fields[1])
+        except ValueError as error:
+            raise MeasurementError(f"{path.name}: {error}") from error
+    missing = sorted(set(names) - set(values))
+    if missing:
+        raise MeasurementError(f"{path.name} lacks {', '.join(missing)}")
+    return values
+
+
+def jitter(folder):
+    check_log_file(folder / "run.log", analyses=4, marker="No. of Data Rows")
+    kelvin = environment_float("SIGNOFF_TEMP") + 273.15
+    values = read_named(folder / "currents.dat", ("source", "sink", "threshold"))
+    source_a, sink_a = values["source"], values["sink"]
+    if not (source_a > 0 and sink_a > 0):
+        raise MeasurementError("source or sink current is zero")
+    ratio = source_a / sink_a
+
+    # CAP capacitance from the reset noise, which is kT/C
+    reset = read_table(folder / "reset_noise.dat")
+    reset_v = integrated_rms(reset["frequency"], reset["onoise_spectrum"])
+    cap_f = BOLTZMANN * kelvin / reset_v ** 2
+
+    source = read_table(folder / "source_noise.dat")
+    sink = read_table(folder / "sink_noise.dat")
+    comparator = read_table(folder / "comparator_noise.dat")
+    gain = comparator["onoise_spectrum"][0] / comparator["inoise_spectrum"][0]
+    comparator_v = integrated_rms(comparator["frequency"], comparator["onoise_spectrum"]) / gain
+
+    # Input-referred parts in seconds
+    parts = {
+        "ktc": reset_v * cap_f / source_a,
+        "source": window_charge_rms(source["frequency"], source["onoise_spectrum"], FULL_SCALE_S) / source_a,
+        "sink": window_charge_rms(sink["frequency"], sink["onoise_spectrum"], ratio * FULL_SCALE_S)
+        / sink_a / ratio,
+        "comparator": comparator_v * cap_f / source_a,
+    }
+    print("jitter: an estimate from .noise analyses, since ngspice has no periodic noise analysis")
+    print(f"  source {source_a * 1e6:.3f} uA, sink {sink_a * 1e6:.4f} uA, CAP {cap_f * 1e15:.1f} fF from kT/C")
+    print(f"  comparator threshold {values['threshold'] * 1e3:.2f} mV below VREF, gain {gain:.0f}")
+    for name, value in parts.items():
+        print(f"{name}_ps = {value * 1e12:.3f}")
+    print(f"rms_ps = {combine_rms(parts.values()) * 1e12:.3f}")
+
+
+def convert(folder):
+    check_log_file(folder / "run.log")
+    level = environment_float("SIGNOFF_VDDD") / 2
+    frames = convert_frames()
+    results = assign(frames, read_codes(read_table(folder / "codes.dat"), level))
+    gates = gate_intervals(read_table(folder / "gates.dat"), "v(xdut.src_cap_b)", level, frames)
+
+    print("convert: frame, applied interval, interval at the source switch gate, code")
+    for frame, gate, (code, overflow) in zip(frames, gates, results):
+        flag = " overflow" if overflow else ""
+        print(f"  {frame.kind:9s} {frame.interval_s * 1e9:6.3f} ns  gate {gate * 1e9:6.3f} ns  code {code:2d}{flag}")
+
+    main = [(frame, result) for frame, result in zip(frames, results) if frame.kind == "main"]
+    intervals = [frame.interval_s for frame, _ in main]
+    codes = [code for _, (code, _) in main]
+    error, offset = code_error(intervals, codes)
+    probes = [(frame.interval_s, code) for frame, (code, _) in zip(frames, results) if frame.kind == "probe"]
+    delay = arming_boundary([offset for offset, _ in probes], [code for _, code in probes])
+    waited = [code for frame, (code, _) in zip(frames, results) if frame.kind == "long_wait"]
+    reference = [code for frame, (code, _) in main if frame.interval_s == frames[-1].interval_s]
+    if len(waited) != 1 or len(reference) != 1:
+        raise MeasurementError("the long-wait frame has no twin among the 16 intervals")
+
+    print(f"codes = {' '.join(str(code) for code in codes)}")
+    print(f"offset_lsb = {offset:.3f}")
+    print(f"gate_offset_ps = {np.mean(np.array(gates[:16]) - np.array(intervals)) * 1e12:.2f}")
+    print(f"arming_delay_ns = {delay * 1e9:.3f}")
+    print(f"overflow_frames = {sum(overflow for _, overflow in results)}")
+    print(f"long_wait_code_change = {abs(waited[0] - reference[0])}")
+    print(f"monotonic = {int(monotonic(intervals, codes))}")
+    print(f"code_error_lsb = {error:.3f}")
+
+
+def power(folder):
+    check_log_file(folder / "run.log")
+    vdd = environment_float("SIGNOFF_VDD")
+    level = environment_float("SIGNOFF_VDDD") / 2
+    frames = power_frames()
+    results = assign(frames, read_codes(read_table(folder / "codes.dat"), level))
+    supply = read_table(folder / "supply.dat")
+    time = supply["time"]
+
+    # Average over four frame periods from just before the first photon
+    start = frames[0].photon_s - 10e-9
+    stop = start + 4 * 100e-9
+    if time[0] > start or time[-1] < stop:
+        raise MeasurementError("the run does not cover four frames")
+    inside = (time >= start) & (time <= stop)
+    analog_w = (vdd * -supply["i(vdda)"] + 0.6 * -supply["i(vref_source)"])[inside]
+    average_w = np.trapezoid(analog_w, time[inside]) / (time[inside][-1] - time[inside][0])
+    print(f"power: codes {[code for code, _ in results]}")
+    print(f"frames_valid = {sum(not overflow for _, overflow in results)}")
+    print(f"analog_uw = {average_w * 1e6:.2f}")
+
+
+BENCHES = {"stretch": stretch, "jitter": jitter, "convert": convert, "power": power}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Post-process one bench run.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args(argv)
+    try:
+        BENCHES[args.bench](run_folder())
+    except MeasurementError as error:
+        print(f"error: {args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
