@@ -6,6 +6,7 @@ Demi-stretch conversion of 16 intervals
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(xdut.src_cap_b) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(overflow) v(arm)

@@ -20,7 +20,7 @@ vreset_off reset_off 0 0
 xreset_core vdda 0 reset_iref reset_vref reset_cap reset_on reset_off reset_off reset_on reset_on reset_off
 + reset_vcmp_p reset_vcmp_n ds_core
 xreset_load vdda 0 reset_cap reset_vref reset_vcmp_p reset_vcmp_n reset_load_out ds_comparator
-vreset_probe reset_probe 0 0
+vreset_probe reset_probe 0 dc 0 ac 1
 rreset_probe reset_probe 0 1
 
 * charge and discharge phases with CAP held by a source whose current is sensed
@@ -33,7 +33,7 @@ vhold_off hold_off 0 0
 vhold_on hold_on 0 {vdd}
 xhold_core vdda 0 hold_iref hold_vref hold_cap src_cap_b src_dump_b snk_cap snk_dump hold_off hold_on
 + hold_vcmp_p hold_vcmp_n ds_core
-vhold hold_cap 0 0.8
+vhold hold_cap 0 dc 0.8 ac 1
 hsense sense 0 vhold 1
 
 * comparator at its trip point
@@ -42,7 +42,7 @@ xcomparator_core vdda 0 comparator_iref comparator_vref comparator_cap comparato
 + comparator_off comparator_on comparator_on comparator_off comparator_vcmp_p comparator_vcmp_n ds_core
 vcomparator_on comparator_on 0 {vdd}
 vcomparator_off comparator_off 0 0
-vcomparator comparator_in 0 0.58
+vcomparator comparator_in 0 dc 0.58 ac 1
 xcomparator vdda 0 comparator_in comparator_vref comparator_vcmp_p comparator_vcmp_n comparator_out ds_comparator
 
 .control
@@ -53,9 +53,10 @@ shell rm -f currents.dat
 
 * reset phase
 op
-let supply = v(vdda)
+let supply_now = v(vdda)
+set supply = "$&supply_now"
 noise v(reset_cap) vreset_probe dec 20 1e3 1e11
-setplot noise1
+setplot previous
 wrdata reset_noise.dat onoise_spectrum
 setplot const
 
@@ -64,21 +65,21 @@ op
 let source_current = abs(i(vhold))
 echo "source $&source_current" >> currents.dat
 noise v(sense) vhold dec 20 1e3 1e11
-setplot noise3
+setplot previous
 wrdata source_noise.dat onoise_spectrum
 setplot const
 
 * discharge phase
-alter vsrc_cap_b dc = $&supply
+alter vsrc_cap_b dc = $supply
 alter vsrc_dump_b dc = 0
-alter vsnk_cap dc = $&supply
+alter vsnk_cap dc = $supply
 alter vsnk_dump dc = 0
 alter vhold dc = 0.7
 op
 let sink_current = abs(i(vhold))
 echo "sink $&sink_current" >> currents.dat
 noise v(sense) vhold dec 20 1e3 1e11
-setplot noise5
+setplot previous
 wrdata sink_noise.dat onoise_spectrum
 setplot const
 
@@ -90,7 +91,7 @@ while step < 45
   let middle = (low + high) / 2
   alter vcomparator dc = $&middle
   op
-  if v(comparator_out) > supply / 2
+  if v(comparator_out) > $supply / 2
     let high = middle
   else
     let low = middle
@@ -100,7 +101,7 @@ end
 let threshold = 0.6 - middle
 echo "threshold $&threshold" >> currents.dat
 noise v(comparator_out) vcomparator dec 20 1e3 1e11
-setplot noise7
+setplot previous
 wrdata comparator_noise.dat onoise_spectrum inoise_spectrum
 .endc
 .end

@@ -6,6 +6,7 @@ Demi-stretch analog power at 10 MS/s
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save i(vdda) i(vref_source) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(overflow)

@@ -3,12 +3,11 @@
 import numpy as np
 
 from dsmeas import MeasurementError
-from dsmeas.schedule import CLOCK_PERIOD_S
+from dsmeas.schedule import CLOCK_PERIOD_S, FRAME_PITCH
 from dsmeas.wave import crossings
 
 # Sample the code in the middle of the one-clock valid pulse
 SAMPLE_DELAY_S = CLOCK_PERIOD_S / 2
-FRAME_CLOCKS = 30
 
 
 def read_codes(table, level, bits=5):
@@ -31,7 +30,7 @@ def assign(frames, events):
     matched = [None] * len(frames)
     for time, code, overflow in events:
         index = int(np.searchsorted(photons, time)) - 1
-        if index < 0 or time - photons[index] > FRAME_CLOCKS * CLOCK_PERIOD_S:
+        if index < 0 or time - photons[index] > FRAME_PITCH * CLOCK_PERIOD_S:
             raise MeasurementError(f"a code ({code}) came at {time * 1e9:.2f} ns with no photon before it")
         if matched[index] is not None:
             raise MeasurementError(f"frame {index} gave two codes")

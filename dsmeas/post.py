@@ -12,7 +12,7 @@ from dsmeas.arming import arming_boundary
 from dsmeas.codes import code_error, monotonic
 from dsmeas.fit import stretch_fit
 from dsmeas.frames import assign, gate_intervals, read_codes
-from dsmeas.schedule import convert_frames, power_frames
+from dsmeas.schedule import convert_frames, power_frames, window_frames
 from dsmeas.jitter import BOLTZMANN, combine_rms, integrated_rms, window_charge_rms
 from dsmeas.oplog import check_log_file
 from dsmeas.wave import read_table
@@ -125,37 +125,39 @@ def jitter(folder):
     print(f"rms_ps = {combine_rms(parts.values()) * 1e12:.3f}")
 
 
-def convert(folder):
-    check_log_file(folder / "run.log")
-    level = environment_float("SIGNOFF_VDDD") / 2
-    frames = convert_frames()
+def read_frames(folder, frames, level):
     results = assign(frames, read_codes(read_table(folder / "codes.dat"), level))
     gates = gate_intervals(read_table(folder / "gates.dat"), "v(xdut.src_cap_b)", level, frames)
-
-    print("convert: frame, applied interval, interval at the source switch gate, code")
+    print("frame, applied interval, interval at the source switch gate, code")
     for frame, gate, (code, overflow) in zip(frames, gates, results):
         flag = " overflow" if overflow else ""
         print(f"  {frame.kind:9s} {frame.interval_s * 1e9:6.3f} ns  gate {gate * 1e9:6.3f} ns  code {code:2d}{flag}")
+    print(f"gate_offset_ps = {np.mean(np.array(gates) - [frame.interval_s for frame in frames]) * 1e12:.2f}")
+    print(f"overflow_frames = {sum(overflow for _, overflow in results)}")
+    return [code for code, _ in results]
 
-    main = [(frame, result) for frame, result in zip(frames, results) if frame.kind == "main"]
-    intervals = [frame.interval_s for frame, _ in main]
-    codes = [code for _, (code, _) in main]
+
+def convert(folder):
+    check_log_file(folder / "run.log")
+    frames = convert_frames()
+    codes = read_frames(folder, frames, environment_float("SIGNOFF_VDDD") / 2)
+    intervals = [frame.interval_s for frame in frames]
     error, offset = code_error(intervals, codes)
-    probes = [(frame.interval_s, code) for frame, (code, _) in zip(frames, results) if frame.kind == "probe"]
-    delay = arming_boundary([offset for offset, _ in probes], [code for _, code in probes])
-    waited = [code for frame, (code, _) in zip(frames, results) if frame.kind == "long_wait"]
-    reference = [code for frame, (code, _) in main if frame.interval_s == frames[-1].interval_s]
-    if len(waited) != 1 or len(reference) != 1:
-        raise MeasurementError("the long-wait frame has no twin among the 16 intervals")
-
     print(f"codes = {' '.join(str(code) for code in codes)}")
     print(f"offset_lsb = {offset:.3f}")
-    print(f"gate_offset_ps = {np.mean(np.array(gates[:16]) - np.array(intervals)) * 1e12:.2f}")
-    print(f"arming_delay_ns = {delay * 1e9:.3f}")
-    print(f"overflow_frames = {sum(overflow for _, overflow in results)}")
-    print(f"long_wait_code_change = {abs(waited[0] - reference[0])}")
     print(f"monotonic = {int(monotonic(intervals, codes))}")
     print(f"code_error_lsb = {error:.3f}")
+
+
+def window(folder):
+    check_log_file(folder / "run.log")
+    frames = window_frames()
+    codes = read_frames(folder, frames, environment_float("SIGNOFF_VDDD") / 2)
+    probes = [(frame.interval_s, code) for frame, code in zip(frames, codes) if frame.kind == "probe"]
+    delay = arming_boundary([interval for interval, _ in probes], [code for _, code in probes])
+    twin = {frame.kind: code for frame, code in zip(frames, codes) if frame.kind in ("twin", "long_wait")}
+    print(f"arming_delay_ns = {delay * 1e9:.3f}")
+    print(f"long_wait_code_change = {abs(twin['long_wait'] - twin['twin'])}")
 
 
 def power(folder):
@@ -180,7 +182,7 @@ def power(folder):
     print(f"analog_uw = {average_w * 1e6:.2f}")
 
 
-BENCHES = {"stretch": stretch, "jitter": jitter, "convert": convert, "power": power}
+BENCHES = {"stretch": stretch, "jitter": jitter, "convert": convert, "window": window, "power": power}
 
 
 def main(argv=None):

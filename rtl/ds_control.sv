@@ -40,7 +40,7 @@ module ds_control (
 
     assign comp_high = comp_sync[1];
 
-    // frame sequencer
+    // sequence the frame
     // The synchronised comparator seen at clock k after the stop was sampled at clock k - 2,
     // so counting starts at clock 3 to leave out the sample taken on the stop edge.
     always_ff @(posedge clk or negedge rst_n) begin
