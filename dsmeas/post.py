@@ -143,7 +143,7 @@ def convert(folder):
     codes = read_frames(folder, frames, environment_float("SIGNOFF_VDDD") / 2)
     intervals = [frame.interval_s for frame in frames]
     error, offset = code_error(intervals, codes)
-    print(f"codes = {' '.join(str(code) for code in codes)}")
+    print(f"codes: {' '.join(str(code) for code in codes)}")
     print(f"offset_lsb = {offset:.3f}")
     print(f"monotonic = {int(monotonic(intervals, codes))}")
     print(f"code_error_lsb = {error:.3f}")

@@ -1,0 +1,123 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was designed, with its cause and its fix.
+Figures are from block testbenches on the schematic unless a bench is named.
+
+Core
+----
+
+Feed cascodes without headroom
+   The standard ``pfet_01v8`` needs about 1.24 V of gate drive at 14 uA at tt and 1.30 V at
+   ss_cold, so VBP fell to 0.31 V at ss_cold and the feed cascodes had no room. The PMOS
+   reference and source are low-Vt devices (``pfet_01v8_lvt``, W = 60 um, L = 10 um). Their
+   worse matching constant raised the matched area to about 2030 um2.
+
+Steering switches starved
+   A minimum standard PMOS switch needs about 1.28 V of source-gate voltage at 14 uA at
+   ss_cold, which CAP near 0.5 V does not leave. The steering and reset PMOS are low-Vt.
+
+Length beyond the model bins
+   L = 26 um gives "could not find a valid modelname", because the longest binned L is
+   20.2 um. Every L is kept at 20 um or less.
+
+Low sink output resistance
+   With the NMOS units at a drain voltage of 0.15 V the sink was only about 100 MOhm. The
+   units now sit at about 0.32 V behind L = 4 um cascodes.
+
+Mirror PMOS in triode
+   A simple diode for VBPC did not track the cascode, which left the mirror device in triode
+   (1 to 6 MOhm). A stacked generator, a triode device under a cascode replica, replaced it.
+
+Switches between mirror and cascode
+   With the steering switches moved below the cascode, the cascode source had to recharge at
+   every start and the off cascode leaked into CAP. k came out at 13.52 with 1.6 % INL, so
+   the switches went back above the cascode.
+
+Slow reset
+   A 1 um reset NMOS was 5.4 kOhm at ss_cold, a 1.5 ns time constant against a 4 ns reset
+   step. It was widened to 3 um.
+
+Start settling of the source
+   With break-before-make steering on both edges, the 14 uA charged the large mirror drain
+   during the gap and reached CAP through the cascode with a time constant near 0.5 ns. Short
+   intervals lost part of that charge to the dump, and the ``stretch`` bench gave an INL of
+   1.63 % of span at ss_cold (0.78 % at tt). The CAP switch now leads on both edges and the
+   dump switch follows three gate delays later. At the start both switches are on for a moment
+   while CAP sits at VREF, which costs a fixed charge only. The INL fell to 0.38 % at ss_cold.
+
+Comparator
+----------
+
+Standard input pair without headroom
+   The standard PMOS threshold is about 1.03 to 1.11 V at L of 1 um or more, so a 0.58 V input
+   puts the tail node above 1.62 V at ss_cold. The pair is low-Vt.
+
+Low-Vt pair without room at ff_hot
+   With the pair's bulk at the tail, its threshold fell to 0.27 V at ff_hot, the pair drains
+   could not rise above the 0.74 V that the NMOS mirror needs, and the pair barely split with
+   20 mV of overdrive. The bulk is at VDDA, whose body effect raises the threshold most at
+   ff_hot.
+
+Low-Vt cascodes in triode
+   Low-Vt cascodes with their gates at VSSA were in triode at the trip level at ff_hot, which
+   gave low gain and up to 8 mV of early trip. The cascodes are standard devices with their
+   wells at their sources.
+
+Delay and offset above target
+   The delay is 3.9 ns at tt and 5.0 ns at ss_cold against a 3 ns target, and the 3-sigma
+   offset is about 15 mV against 10 mV. The low-Vt pair matches half as well as the standard
+   one, and its 40 um2 devices add about 85 fF to CAP, which slows the discharge to about
+   3.9 mV/ns. More tail current (39 uA in all) gave 3.4 ns at tt and moved the ff_hot
+   threshold to 8.9 mV. The delay stays constant within 27 ps over the peak levels, so the
+   ``stretch`` bench is unaffected, but the margin to the timeout is smaller. This stays open.
+
+Window, drivers and logic
+-------------------------
+
+d_cosim image used twice
+   A standalone ``op`` before ``tran`` starts the Icarus image once, and the transient then
+   finds "This VVP simulation has already run" and no ports. The converter benches have no
+   standalone ``op``. Their post-processing checks the transient's own initial solution.
+
+d_cosim path in lower case
+   ngspice lowercases the ``sim_args`` path, so an image under a folder with capitals is not
+   found, and a deck with no analog devices then hangs. The benches name the image with
+   ``$ROOT`` and signoff copies it into the run folder under a lower-case name.
+
+Arming delay too long
+   The flag flop, the decision latch and the stop-flop setup alone came to about 430 ps
+   against a 300 ps target. The stop flop's clock is delayed by two ``clkbuf_1`` stages, and
+   matching stages on the start path keep the start and stop delays equal.
+
+Photon racing ARM
+   At ss_cold a photon 0.55 ns before ARM rose set CHARGE but not the flag, because the two
+   flops took different points of the photon chain. CHARGE then had no stop. Both flops take
+   the same photon buffer, and the start-matching delay follows the first flop.
+
+CHARGE glitch when ARM falls
+   The delayed photon flag outlived the cleared stop flop and left a 115 ps pulse on CHARGE.
+   CHARGE is gated with ARM through an ``and3b``.
+
+Break-before-make gaps too wide
+   The gaps reached 213 ps at ss_cold, because the ``nand2_2`` inputs loaded the tap chain
+   unevenly. The source chain is built of ``inv_2`` with a matching dummy load on its last
+   tap.
+
+Reset skew
+   RST and RST_B were 58 ps apart at tt and 103 ps at ss_cold, one stage against two. RST
+   goes through a ``nand2_2`` with one input tied high and RST_B through an ``inv_4``.
+
+Benches
+-------
+
+Last step too small
+   A transient whose stop time fell on certain values stalled on a 1e-23 s last step
+   ("Timestep too small" at the stop time). The ``stretch`` bench ends 13 ps off the
+   nanosecond grid.
+
+Print step as step limit
+   ngspice limits the internal step to the print step, so ``tran 5p`` made the ``stretch``
+   bench take 4 minutes a run and ``tran 20p`` made the convert bench run for over 10 minutes.
+   The ``stretch`` bench uses 20 ps, whose k and INL agree with 5 ps within 0.005 and 0.01 %
+   of span. The converter benches use 200 ps and KLU.

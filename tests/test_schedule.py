@@ -1,0 +1,40 @@
+# Photon schedule tests
+
+from pathlib import Path
+
+import pytest
+
+from dsmeas.schedule import (CLOCK_PERIOD_S, convert_frames, edge_time, power_frames, render_includes,
+                             window_frames)
+
+BENCHES = Path(__file__).parent.parent / "benches"
+
+
+def test_committed_photon_sources_match_the_generator():
+    for name, text in render_includes().items():
+        assert (BENCHES / name).read_text() == text, f"{name} is stale: run python3 -m dsmeas.schedule"
+
+
+def test_photon_precedes_its_stop_edge_by_the_interval():
+    for frame in convert_frames() + window_frames() + power_frames():
+        assert edge_time(frame.edge) - frame.photon_s == pytest.approx(frame.interval_s, abs=1e-15)
+
+
+def test_sixteen_intervals_span_the_converted_range():
+    intervals = [frame.interval_s for frame in convert_frames()]
+    assert len(intervals) == 16
+    assert min(intervals) == pytest.approx(0.65e-9)
+    assert max(intervals) == pytest.approx(4.15e-9)
+
+
+def test_power_frames_run_at_10_msps():
+    photons = [frame.photon_s for frame in power_frames()]
+    assert len(photons) == 4
+    assert all(later - earlier == pytest.approx(100e-9) for earlier, later in zip(photons, photons[1:]))
+
+
+def test_long_wait_outlasts_the_armed_timeout():
+    frames = window_frames()
+    assert frames[-1].kind == "long_wait" and frames[-2].kind == "twin"
+    assert frames[-1].interval_s == frames[-2].interval_s
+    assert frames[-1].photon_s - frames[-2].photon_s > 255 * CLOCK_PERIOD_S + 100e-9
