@@ -1,5 +1,5 @@
 // Conversion sequencer
-`timescale 1ns/1ps
+`timescale 1ns/100ps
 
 module ds_control (
     input  logic       clk,

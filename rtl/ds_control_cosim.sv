@@ -1,5 +1,5 @@
 // Sequencer wrapper for d_cosim
-`timescale 1ns/1ps
+`timescale 1ns/100ps
 
 // din = {comp, stopped, rst_n, clk}, dout = {overflow, valid, code[4:0], reset_cap, arm}
 module ds_control_cosim (
