@@ -21,16 +21,17 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
      - blocks
      - A sticky arming flag, set by the delayed photon and cleared by ``arm`` low, feeds the
        clock-low decision latch.
-     - ``convert`` bench: 1 ns photons at 27 positions across the clock period, one of them
-       0.08 ns after a rising edge; ``power`` bench: four full-scale frames.
+     - ``convert`` and ``window`` benches: 1 ns photons at 27 positions across the clock
+       period, one of them 0.08 ns after a rising edge; ``power`` bench: four full-scale frames.
    * - R2
      - Counting while the synchronised comparator is high starts from samples taken before
        the stop, so codes near 2 ns go missing.
      - blocks
      - The counter counts every clock edge from the stop until the synchronised comparator
        falls. The latency is a constant offset.
-     - ``convert`` bench (``codes_typical``, ``codes_monotonic``). The logic bench with
-       first and last codes is not built yet (``logic_bench`` pending).
+     - ``convert`` bench (``codes_typical``, ``codes_monotonic``); ``tests/test_control.py``
+       runs the sequencer in Icarus through codes 0 to 18. The self-checking bench around the
+       model is not built yet (``logic_bench`` pending).
    * - R3
      - A charge window built in the logic and rebuilt by a bridge with a 1 ns ramp never
        reaches the driver threshold at short intervals.
@@ -64,8 +65,9 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
      - blocks
      - The arming delay is 0.3 ns at tt and within 0.2 to 0.6 ns at the corners. The
        ``stretch`` bench drives charge and discharge directly over 0.3 to 4.3 ns.
-     - ``convert`` bench at every corner, which measures the arming delay with probe
-       frames and holds it to 0.2 to 0.6 ns as a goal.
+     - ``convert`` bench at every corner (``codes_corners``, ``codes_monotonic``); the
+       ``window`` bench measures the arming delay with probe frames and holds it to 0.2 to
+       0.6 ns as a goal.
    * - R8
      - The feed units and the sink work at different drain voltages, which moves k by up to
        1.55 % at ff_hot with weak output resistance.
@@ -102,21 +104,23 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
      - blocks
      - ``ds_control`` drops ``arm`` and repeats the reset step after 255 armed clocks
        without a stop.
-     - ``convert`` bench: one frame after a wait of 300 clocks must give the same code as
-       the same interval without the wait.
+     - ``window`` bench: one frame after a dark wait of about 280 clocks must give the same code as
+       the same interval without the wait (goal on ``window.long_wait_code_change``);
+       ``tests/test_control.py`` checks that ``arm`` drops after exactly 255 clocks.
    * - C2
      - The 21-clock timeout can coincide with a valid long conversion at ss_cold and flag it
        as overflow.
      - costs margin
      - At the 21st clock the comparator's fall has priority. Overflow is set only if the
        synchronised comparator is still high then.
-     - The logic bench case with a fall exactly at clock 21 is not built yet
-       (``logic_bench`` pending).
+     - ``tests/test_control.py``: a fall at the 21st clock gives code 18 without overflow, a
+       comparator that never falls gives overflow.
    * - C3
      - The 16-code bench skips both ends of the range and nothing bounds the arming delay,
        so a long decision path would stop short photons one clock late unseen.
      - blocks
-     - The ``convert`` bench measures the arming delay with 11 probe frames from 0.15 to
+     - The ``window`` bench measures the arming delay with 11 probe frames from 0.15 to
        0.65 ns and holds it to 0.2 to 0.6 ns. The 16 intervals run from 0.65 to 4.15 ns,
        inside [d + 0.05, 4 + d - 0.05] ns for every allowed d.
-     - ``convert`` bench at every corner (goal on ``convert.arming_delay_ns``).
+     - ``window`` and ``convert`` benches at every corner (goal on
+       ``window.arming_delay_ns``).

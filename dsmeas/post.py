@@ -12,7 +12,7 @@ from dsmeas.arming import arming_boundary
 from dsmeas.codes import code_error, monotonic
 from dsmeas.fit import stretch_fit
 from dsmeas.frames import assign, gate_intervals, read_codes
-from dsmeas.schedule import convert_frames, power_frames, window_frames
+from dsmeas.schedule import CLOCK_PERIOD_S, convert_frames, power_frames, window_frames
 from dsmeas.jitter import BOLTZMANN, combine_rms, integrated_rms, window_charge_rms
 from dsmeas.oplog import check_log_file
 from dsmeas.wave import read_table
@@ -132,7 +132,10 @@ def read_frames(folder, frames, level):
     for frame, gate, (code, overflow) in zip(frames, gates, results):
         flag = " overflow" if overflow else ""
         print(f"  {frame.kind:9s} {frame.interval_s * 1e9:6.3f} ns  gate {gate * 1e9:6.3f} ns  code {code:2d}{flag}")
-    print(f"gate_offset_ps = {np.mean(np.array(gates) - [frame.interval_s for frame in frames]) * 1e12:.2f}")
+    # A probe inside the arming delay stops one clock later, which is not an offset
+    late = np.array(gates) - [frame.interval_s for frame in frames]
+    late -= CLOCK_PERIOD_S * np.round(late / CLOCK_PERIOD_S)
+    print(f"gate_offset_ps = {np.mean(late) * 1e12:.2f}")
     print(f"overflow_frames = {sum(overflow for _, overflow in results)}")
     return [code for code, _ in results]
 
