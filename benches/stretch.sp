@@ -46,6 +46,7 @@ xload comp vddd 0 0 vddd vddd comp_q sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
+option klu
 save v(src_cap_b) v(comp) v(cap)
 let count = 21
 let index = 0

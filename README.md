@@ -27,7 +27,45 @@ of input time, over input intervals from 0.3 to 4.3 ns, at 10 MS/s.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), simulated by `signoff`
+with the kit's models at each corner, and comes from the bench named in the last column. The
+corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C). The
+figures were read from `make test` (`signoff run signoff/demi_stretch.toml`) on the committed
+sources. The model, the logic flow and the layout are not built yet, and their rows stand in
+`signoff/pending`.
+
+| figure | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| stretch factor k | 13.58 to 14.42 | 13.838 | 13.910 | 13.866 | stretch |
+| stretched-time INL (% of span) | 1.0 | 0.29 | 0.38 | 0.30 | stretch |
+| mismatch sigma/mean of k, 30 samples | 0.01 | 0.0068 | | | stretch |
+| code error of 16 intervals (LSB) | 1.0 at tt, 1.5 | 0.49 | 0.49 | 0.49 | convert |
+| 16 codes monotonic | 1 | 1 | 1 | 1 | convert |
+| constant code offset (LSB) | reported | 1.78 | 1.97 | 1.60 | convert |
+| arming delay (ns) | 0.2 to 0.6 | 0.325 | 0.575 | 0.225 | window |
+| code change after a long dark wait | 0 | 0 | 0 | 0 | window |
+| analog power at 10 MS/s, full scale (uW) | 250 | 135.4 | | | power |
+| input-referred jitter, estimate from .noise (ps rms) | 15 (stretch) | 9.9 | 9.2 | 11.4 | jitter |
+
+The 16 intervals run from 0.65 to 4.15 ns. At tt they give the codes 4 5 6 7 7 8 9 10 11 11
+12 13 14 15 15 16. The jitter is an estimate from `.noise` analyses of the source, the sink,
+the comparator and the reset switch, because ngspice has no periodic noise analysis and its
+devices are silent in a transient.
+
+![One conversion at tt](doc/conversion_tt.png)
+
+The plot shows one conversion of 4.15 ns from the `convert` bench at tt on the schematic,
+drawn by `python3 doc/plot_conversion.py RUN_FOLDER` from the bench's run folder.
+
+## Known limits
+
+The comparator misses two of its design targets on the schematic. Its delay is 3.9 ns at tt
+and 5.0 ns at ss_cold against 3 ns, and its 3-sigma offset is about 15 mV against 10 mV. The
+delay is constant within 27 ps over the peak levels, so it adds only to the constant code
+offset, but it takes margin from the 21-clock timeout at ss_cold. The low-Vt PMOS pair that
+the headroom at ss_cold requires matches half as well as a standard one and adds about 85 fF
+to CAP. The PMOS source and its reference are low-Vt devices too, so the matched devices
+take about 2030 um2 instead of 1430 um2. `doc/failures.rst` keeps the details.
 
 ## Set-up and use
 
