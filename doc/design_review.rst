@@ -21,7 +21,7 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
      - blocks
      - A sticky arming flag, set by the delayed photon and cleared by ``arm`` low, feeds the
        clock-low decision latch.
-     - ``convert`` and ``window`` benches: 1 ns photons at 27 positions across the clock
+     - ``convert`` bench: 1 ns photons at 27 positions across the clock
        period, one of them 0.08 ns after a rising edge; ``power`` bench: four full-scale frames.
    * - R2
      - Counting while the synchronised comparator is high starts from samples taken before
@@ -65,9 +65,8 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
      - blocks
      - The arming delay is 0.3 ns at tt and within 0.2 to 0.6 ns at the corners. The
        ``stretch`` bench drives charge and discharge directly over 0.3 to 4.3 ns.
-     - ``convert`` bench at every corner (``codes_corners``, ``codes_monotonic``); the
-       ``window`` bench measures the arming delay with probe frames and holds it to 0.2 to
-       0.6 ns as a goal.
+     - ``convert`` bench at every corner (``codes_corners``, ``codes_monotonic``). Its probe
+       frames measure the arming delay, and the run fails when it leaves 0.2 to 0.6 ns.
    * - R8
      - The feed units and the sink work at different drain voltages, which moves k by up to
        1.55 % at ff_hot with weak output resistance.
@@ -103,9 +102,13 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
        and the next code is wrong.
      - blocks
      - ``ds_control`` drops ``arm`` and repeats the reset step after 255 armed clocks
-       without a stop.
-     - ``window`` bench: one frame after a dark wait of about 280 clocks must give the same code as
-       the same interval without the wait (goal on ``window.long_wait_code_change``);
+       without a stop. A DC run of ``ds_core`` with ``ds_comparator`` at ff_hot, made once
+       and not kept as a bench, showed a net CAP leakage near 1 pA, at the level of the
+       simulator's gmin. Over 255 clocks (1.02 us) that moves CAP by about 4 uV, and even
+       100 pA would stay under 0.03 LSB. A photon in the one reset clock is ignored, which
+       costs 0.4 % of the armed time.
+     - ``convert`` bench: one frame after a dark wait of about 280 clocks must give the same
+       code as the same interval without the wait, or the run fails;
        ``tests/test_control.py`` checks that ``arm`` drops after exactly 255 clocks.
    * - C2
      - The 21-clock timeout can coincide with a valid long conversion at ss_cold and flag it
@@ -119,8 +122,7 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
      - The 16-code bench skips both ends of the range and nothing bounds the arming delay,
        so a long decision path would stop short photons one clock late unseen.
      - blocks
-     - The ``window`` bench measures the arming delay with 11 probe frames from 0.15 to
-       0.65 ns and holds it to 0.2 to 0.6 ns. The 16 intervals run from 0.65 to 4.15 ns,
+     - The ``convert`` bench measures the arming delay with 11 probe frames from 0.15 to
+       0.65 ns and fails when it leaves 0.2 to 0.6 ns. The 16 intervals run from 0.65 to 4.15 ns,
        inside [d + 0.05, 4 + d - 0.05] ns for every allowed d.
-     - ``window`` and ``convert`` benches at every corner (goal on
-       ``window.arming_delay_ns``).
+     - ``convert`` bench at every corner (``codes_corners``, ``codes_monotonic``).

@@ -12,7 +12,7 @@ from dsmeas.arming import arming_boundary
 from dsmeas.codes import code_error, monotonic
 from dsmeas.fit import stretch_fit
 from dsmeas.frames import assign, gate_intervals, read_codes
-from dsmeas.schedule import CLOCK_PERIOD_S, convert_frames, power_frames, window_frames
+from dsmeas.schedule import CLOCK_PERIOD_S, convert_frames, power_frames
 from dsmeas.jitter import BOLTZMANN, combine_rms, integrated_rms, window_charge_rms
 from dsmeas.oplog import check_log_file
 from dsmeas.wave import read_table
@@ -140,27 +140,44 @@ def read_frames(folder, frames, level):
     return [code for code, _ in results]
 
 
+# Arming delay that keeps the 16 intervals 0.05 ns inside the converted range
+ARMING_LIMITS_S = (0.2e-9, 0.6e-9)
+
+
 def convert(folder):
     check_log_file(folder / "run.log")
     frames = convert_frames()
     codes = read_frames(folder, frames, environment_float("SIGNOFF_VDDD") / 2)
-    intervals = [frame.interval_s for frame in frames]
-    error, offset = code_error(intervals, codes)
-    print(f"codes: {' '.join(str(code) for code in codes)}")
+    kinds = [frame.kind for frame in frames]
+
+    # Sixteen intervals
+    main = [(frame.interval_s, code) for frame, code in zip(frames, codes) if frame.kind == "main"]
+    intervals = [interval for interval, _ in main]
+    error, offset = code_error(intervals, [code for _, code in main])
+    print(f"codes: {' '.join(str(code) for _, code in main)}")
     print(f"offset_lsb = {offset:.3f}")
-    print(f"monotonic = {int(monotonic(intervals, codes))}")
-    print(f"code_error_lsb = {error:.3f}")
 
-
-def window(folder):
-    check_log_file(folder / "run.log")
-    frames = window_frames()
-    codes = read_frames(folder, frames, environment_float("SIGNOFF_VDDD") / 2)
+    # Arming delay from the probes
     probes = [(frame.interval_s, code) for frame, code in zip(frames, codes) if frame.kind == "probe"]
     delay = arming_boundary([interval for interval, _ in probes], [code for _, code in probes])
-    twin = {frame.kind: code for frame, code in zip(frames, codes) if frame.kind in ("twin", "long_wait")}
     print(f"arming_delay_ns = {delay * 1e9:.3f}")
-    print(f"long_wait_code_change = {abs(twin['long_wait'] - twin['twin'])}")
+
+    # Same interval after a dark wait past the armed timeout
+    change = abs(codes[kinds.index("long_wait")] - codes[kinds.index("twin")])
+    print(f"long_wait_code_change = {change}")
+
+    print(f"monotonic = {int(monotonic(intervals, [code for _, code in main]))}")
+    print(f"code_error_lsb = {error:.3f}")
+    check_window(delay, change)
+
+
+def check_window(delay_s, code_change):
+    """Fail a conversion sweep whose intervals leave the range or whose code drifts in the dark."""
+    if not ARMING_LIMITS_S[0] <= delay_s <= ARMING_LIMITS_S[1]:
+        raise MeasurementError(f"arming delay {delay_s * 1e9:.3f} ns is outside 0.2 to 0.6 ns, "
+                               "so the 16 intervals are not inside the converted range")
+    if code_change:
+        raise MeasurementError(f"the code moved by {code_change} after a long dark wait")
 
 
 def power(folder):
@@ -181,11 +198,12 @@ def power(folder):
     analog_w = (vdd * -supply["i(vdda)"] + 0.6 * -supply["i(vref_source)"])[inside]
     average_w = np.trapezoid(analog_w, time[inside]) / (time[inside][-1] - time[inside][0])
     print(f"power: codes {[code for code, _ in results]}")
-    print(f"frames_valid = {sum(not overflow for _, overflow in results)}")
+    if any(overflow for _, overflow in results):
+        raise MeasurementError("a full-scale frame overflowed")
     print(f"analog_uw = {average_w * 1e6:.2f}")
 
 
-BENCHES = {"stretch": stretch, "jitter": jitter, "convert": convert, "window": window, "power": power}
+BENCHES = {"stretch": stretch, "jitter": jitter, "convert": convert, "power": power}
 
 
 def main(argv=None):

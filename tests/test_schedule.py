@@ -4,8 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from dsmeas.schedule import (CLOCK_PERIOD_S, convert_frames, edge_time, power_frames, render_includes,
-                             window_frames)
+from dsmeas.schedule import CLOCK_PERIOD_S, convert_frames, edge_time, power_frames, render_includes
 
 BENCHES = Path(__file__).parent.parent / "benches"
 
@@ -16,12 +15,12 @@ def test_committed_photon_sources_match_the_generator():
 
 
 def test_photon_precedes_its_stop_edge_by_the_interval():
-    for frame in convert_frames() + window_frames() + power_frames():
+    for frame in convert_frames() + power_frames():
         assert edge_time(frame.edge) - frame.photon_s == pytest.approx(frame.interval_s, abs=1e-15)
 
 
 def test_sixteen_intervals_span_the_converted_range():
-    intervals = [frame.interval_s for frame in convert_frames()]
+    intervals = [frame.interval_s for frame in convert_frames() if frame.kind == "main"]
     assert len(intervals) == 16
     assert min(intervals) == pytest.approx(0.65e-9)
     assert max(intervals) == pytest.approx(4.15e-9)
@@ -34,7 +33,18 @@ def test_power_frames_run_at_10_msps():
 
 
 def test_long_wait_outlasts_the_armed_timeout():
-    frames = window_frames()
+    frames = convert_frames()
     assert frames[-1].kind == "long_wait" and frames[-2].kind == "twin"
     assert frames[-1].interval_s == frames[-2].interval_s
     assert frames[-1].photon_s - frames[-2].photon_s > 255 * CLOCK_PERIOD_S + 100e-9
+
+
+def test_probes_bracket_the_allowed_arming_delays():
+    probes = [frame.interval_s for frame in convert_frames() if frame.kind == "probe"]
+    assert len(probes) == 11
+    assert min(probes) < 0.2e-9 and max(probes) > 0.6e-9
+
+
+def test_frames_never_overlap():
+    photons = [frame.photon_s for frame in convert_frames()]
+    assert all(later - earlier >= 25 * CLOCK_PERIOD_S for earlier, later in zip(photons, photons[1:]))

@@ -42,8 +42,8 @@ sources. The model, the logic flow and the layout are not built yet, and their r
 | code error of 16 intervals (LSB) | 1.0 at tt, 1.5 | 0.49 | 0.49 | 0.49 | convert |
 | 16 codes monotonic | 1 | 1 | 1 | 1 | convert |
 | constant code offset (LSB) | reported | 1.78 | 1.97 | 1.60 | convert |
-| arming delay (ns) | 0.2 to 0.6 | 0.325 | 0.575 | 0.225 | window |
-| code change after a long dark wait | 0 | 0 | 0 | 0 | window |
+| arming delay (ns) | 0.2 to 0.6 | 0.325 | 0.575 | 0.225 | convert |
+| code change after a long dark wait | 0 | 0 | 0 | 0 | convert |
 | analog power at 10 MS/s, full scale (uW) | 250 | 135.4 | | | power |
 | input-referred jitter, estimate from .noise (ps rms) | 15 (stretch) | 9.9 | 9.2 | 11.4 | jitter |
 
