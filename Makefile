@@ -22,9 +22,10 @@ benches:
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-# Conversion sweep of the whole converter at the typical corner
+# Conversion sweep of the whole converter at the typical corner, then its codes
 convert: deps all
 	signoff sim $(CONFIG) convert --corner tt
+	cat build/signoff/demi_stretch.sim.convert/spec/convert/tt/post.log
 
 # Unit tests, then the whole sign-off
 test: deps all

@@ -44,7 +44,7 @@ sources. The model, the logic flow and the layout are not built yet, and their r
 | constant code offset (LSB) | reported | 1.78 | 1.97 | 1.60 | convert |
 | arming delay (ns) | 0.2 to 0.6 | 0.325 | 0.575 | 0.225 | convert |
 | code change after a long dark wait | 0 | 0 | 0 | 0 | convert |
-| analog power at 10 MS/s, full scale (uW) | 250 | 135.4 | | | power |
+| analog power at 10 MS/s, full scale (uW) | 250 | 134.6 | | | power |
 | input-referred jitter, estimate from .noise (ps rms) | 15 (stretch) | 9.9 | 9.2 | 11.4 | jitter |
 
 The 16 intervals run from 0.65 to 4.15 ns. At tt they give the codes 4 5 6 7 7 8 9 10 11 11
