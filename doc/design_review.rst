@@ -117,7 +117,10 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
      - At the 21st clock the comparator's fall has priority. Overflow is set only if the
        synchronised comparator is still high then.
      - ``tests/test_control.py``: a fall at the 21st clock gives code 18 without overflow, a
-       comparator that never falls gives overflow.
+       comparator that never falls gives overflow. The ``convert`` probes at ss_cold reach
+       code 18 at 4.55 ns, the last normal code, with about half a code (2 ns of stretched
+       time) left before the timeout. That is near one sigma of comparator offset, because
+       the comparator is slower than its budget (``failures.rst``). This margin is open.
    * - C3
      - The 16-code bench skips both ends of the range and nothing bounds the arming delay,
        so a long decision path would stop short photons one clock late unseen.

@@ -70,7 +70,10 @@ Delay and offset above target
    one, and its 40 um2 devices add about 85 fF to CAP, which slows the discharge to about
    3.9 mV/ns. More tail current (39 uA in all) gave 3.4 ns at tt and moved the ff_hot
    threshold to 8.9 mV. The delay stays constant within 27 ps over the peak levels, so the
-   ``stretch`` bench is unaffected, but the margin to the timeout is smaller. This stays open.
+   ``stretch`` bench is unaffected, but the margin to the timeout is smaller. At ss_cold the
+   top of the range (4.55 ns) converts to code 18, the last normal code, with about 2 ns of
+   stretched time to spare, which one sigma of comparator offset (about 5 mV at 3.2 mV/ns)
+   nearly uses up. This stays open for the comparator's next revision.
 
 Window, drivers and logic
 -------------------------

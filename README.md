@@ -62,7 +62,9 @@ drawn by `python3 doc/plot_conversion.py RUN_FOLDER` from the bench's run folder
 The comparator misses two of its design targets on the schematic. Its delay is 3.9 ns at tt
 and 5.0 ns at ss_cold against 3 ns, and its 3-sigma offset is about 15 mV against 10 mV. The
 delay is constant within 27 ps over the peak levels, so it adds only to the constant code
-offset, but it takes margin from the 21-clock timeout at ss_cold. The low-Vt PMOS pair that
+offset, but it takes margin from the 21-clock timeout. At ss_cold the top of the range
+converts to code 18, the last code before overflow, with about 2 ns of stretched time to
+spare. The low-Vt PMOS pair that
 the headroom at ss_cold requires matches half as well as a standard one and adds about 85 fF
 to CAP. The PMOS source and its reference are low-Vt devices too, so the matched devices
 take about 2030 um2 instead of 1430 um2. `doc/failures.rst` keeps the details.
@@ -85,7 +87,7 @@ whole sign-off:
 
     make test
 
-The sign-off takes about 20 minutes on 8 cores. While you work on one bench, run it at one
+The sign-off takes about 10 minutes on 8 cores. While you work on one bench, run it at one
 corner with `signoff sim signoff/demi_stretch.toml BENCH --corner tt`.
 
 ## Layout of the project
