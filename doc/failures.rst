@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while the first cut was designed, with its cause and its fix.
-Figures are from block testbenches on the schematic unless a bench is named.
+Figures are from block testbenches on the schematic, run once during design and not kept in
+the project, unless a bench of the project is named.
 
 Core
 ----

@@ -12,13 +12,14 @@ from dsmeas.arming import arming_boundary
 from dsmeas.codes import code_error, monotonic
 from dsmeas.fit import stretch_fit
 from dsmeas.frames import assign, gate_intervals, read_codes
-from dsmeas.schedule import CLOCK_PERIOD_S, convert_frames, power_frames
 from dsmeas.jitter import BOLTZMANN, combine_rms, integrated_rms, window_charge_rms
 from dsmeas.oplog import check_log_file
+from dsmeas.schedule import CLOCK_PERIOD_S, convert_frames, power_frames
 from dsmeas.wave import read_table
 
-# Longest input interval and its stretched time
 FULL_SCALE_S = 4.3e-9
+VREF_V = 0.6
+FRAME_PERIOD_S = 100e-9
 
 
 def environment_float(name):
@@ -191,11 +192,11 @@ def power(folder):
 
     # Average over four frame periods from just before the first photon
     start = frames[0].photon_s - 10e-9
-    stop = start + 4 * 100e-9
+    stop = start + 4 * FRAME_PERIOD_S
     if time[0] > start or time[-1] < stop:
         raise MeasurementError("the run does not cover four frames")
     inside = (time >= start) & (time <= stop)
-    analog_w = (vdd * -supply["i(vdda)"] + 0.6 * -supply["i(vref_source)"])[inside]
+    analog_w = (vdd * -supply["i(vdda)"] + VREF_V * -supply["i(vref_source)"])[inside]
     average_w = np.trapezoid(analog_w, time[inside]) / (time[inside][-1] - time[inside][0])
     print(f"power: codes {[code for code, _ in results]}")
     if any(overflow for _, overflow in results):
