@@ -5,7 +5,7 @@
 * The CAP switch leads on both edges and the dump switch follows three stages later. At the start both
 * are on for a moment while CAP sits at VREF, which only costs a fixed charge. A break at the start would
 * park the gap charge on the mirror drain and hand it to CAP too slowly for short intervals.
-Xsrc_tap0 CHARGE VSSD VSSD VDDD VDDD src_tap0 sky130_fd_sc_hd__inv_2        $ drives a nand2_2 input
+Xsrc_tap0 CHARGE VSSD VSSD VDDD VDDD src_tap0 sky130_fd_sc_hd__inv_2
 Xsrc_tap1 src_tap0 VSSD VSSD VDDD VDDD src_tap1 sky130_fd_sc_hd__inv_2
 Xsrc_tap2 src_tap1 VSSD VSSD VDDD VDDD src_tap2 sky130_fd_sc_hd__inv_2
 Xsrc_tap3 src_tap2 VSSD VSSD VDDD VDDD src_tap3 sky130_fd_sc_hd__inv_2

@@ -14,12 +14,11 @@ from dsmeas.fit import stretch_fit
 from dsmeas.frames import assign, gate_intervals, read_codes
 from dsmeas.jitter import BOLTZMANN, combine_rms, integrated_rms, window_charge_rms
 from dsmeas.oplog import check_log_file
-from dsmeas.schedule import CLOCK_PERIOD_S, convert_frames, power_frames
+from dsmeas.schedule import CLOCK_PERIOD_S, POWER_PITCH, convert_frames, power_frames
 from dsmeas.wave import read_table
 
 FULL_SCALE_S = 4.3e-9
 VREF_V = 0.6
-FRAME_PERIOD_S = 100e-9
 
 
 def environment_float(name):
@@ -152,10 +151,10 @@ def convert(folder):
     kinds = [frame.kind for frame in frames]
 
     # Sixteen intervals
-    main = [(frame.interval_s, code) for frame, code in zip(frames, codes) if frame.kind == "main"]
-    intervals = [interval for interval, _ in main]
-    error, offset = code_error(intervals, [code for _, code in main])
-    print(f"codes: {' '.join(str(code) for _, code in main)}")
+    intervals = [frame.interval_s for frame in frames if frame.kind == "main"]
+    main_codes = [code for frame, code in zip(frames, codes) if frame.kind == "main"]
+    error, offset = code_error(intervals, main_codes)
+    print(f"codes: {' '.join(str(code) for code in main_codes)}")
     print(f"offset_lsb = {offset:.3f}")
 
     # Arming delay from the probes
@@ -167,7 +166,7 @@ def convert(folder):
     change = abs(codes[kinds.index("long_wait")] - codes[kinds.index("twin")])
     print(f"long_wait_code_change = {change}")
 
-    print(f"monotonic = {int(monotonic(intervals, [code for _, code in main]))}")
+    print(f"monotonic = {int(monotonic(intervals, main_codes))}")
     print(f"code_error_lsb = {error:.3f}")
     check_window(delay, change)
 
@@ -192,7 +191,7 @@ def power(folder):
 
     # Average over four frame periods from just before the first photon
     start = frames[0].photon_s - 10e-9
-    stop = start + 4 * FRAME_PERIOD_S
+    stop = start + 4 * POWER_PITCH * CLOCK_PERIOD_S
     if time[0] > start or time[-1] < stop:
         raise MeasurementError("the run does not cover four frames")
     inside = (time >= start) & (time <= stop)

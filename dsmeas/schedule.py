@@ -30,6 +30,8 @@ def edge_time(edge):
 MAIN_INTERVALS_S = np.linspace(0.65e-9, 4.15e-9, 16)
 PROBE_INTERVALS_S = np.linspace(0.15e-9, 0.65e-9, 11)
 FRAME_PITCH = 26
+# 25 clocks of 4 ns, 10 MS/s
+POWER_PITCH = 25
 ARMED_TIMEOUT = 255
 
 
@@ -49,7 +51,7 @@ def convert_frames():
 
 def power_frames():
     """Four full-scale frames at 10 MS/s."""
-    return [Frame("power", 4.2e-9, 8 + 25 * index) for index in range(4)]
+    return [Frame("power", 4.2e-9, 8 + POWER_PITCH * index) for index in range(4)]
 
 
 def photon_source(frames, name="vphoton", node="photon_source", level="{vddd}"):
