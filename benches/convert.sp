@@ -1,4 +1,4 @@
-Demi-stretch conversion of 16 intervals, arming probes and a long wait
+Demi-stretch conversion of 16 intervals
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/circuits/demi_stretch.spice
 .include $ROOT/benches/convert_photons.inc

@@ -1,20 +1,13 @@
-* Converter fixture of the convert and power benches
+* Converter fixture of the convert, history and power benches
 
-* supplies and references
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-iref vdda iref 1u
-riref vdda iref 100meg
-ciref iref 0 2p
-vref_source vref_source 0 0.6
-rref vref_source vref 200
-cref vref 0 10p
+.include $ROOT/benches/references.inc
 
 * clock at 250 MHz and photons through 50 Ohm, 100 ps edges
 vclock clock_source 0 pulse(0 {vddd} 2n 100p 100p 1.9n 4n)
 rclock clock_source clk 50
 rphoton photon_source photon 50
-vreset reset_source 0 pwl(0 0 10n 0 10.1n {vddd})
+* release the reset between two clock edges
+vreset reset_source 0 pwl(0 0 12n 0 12.1n {vddd})
 rreset reset_source reset_in 50
 
 * converter

@@ -3,8 +3,10 @@ Demi-stretch jitter estimate from noise analyses
 .include $ROOT/circuits/ds_comparator.spice
 
 .subckt jitter_reference vdda iref vref
-iref vdda iref 1u
-riref vdda iref 100meg
+* IREF from a PMOS mirror, with the compliance of the on-chip feed
+iref_set iref_gate 0 1u
+xiref_diode iref_gate iref_gate vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xiref_mirror iref iref_gate vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 ciref iref 0 2p
 vref_source vref_source 0 0.6
 rref vref_source vref 200

@@ -9,15 +9,7 @@ Demi-stretch stretch factor and linearity
 .param treset=3n
 .param tstart=5n
 
-* supplies and references
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-iref vdda iref 1u
-riref vdda iref 100meg
-ciref iref 0 2p
-vref_source vref_source 0 0.6
-rref vref_source vref 200
-cref vref 0 10p
+.include $ROOT/benches/references.inc
 
 * commands from bench edges through 50 Ohm
 vreset reset_source 0 pwl(0 {vddd} {treset} {vddd} {treset+tedge} 0)

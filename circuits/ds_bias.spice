@@ -30,23 +30,27 @@ XMNFC VBP VBNC FEEDTAIL VSSA sky130_fd_pr__nfet_01v8 w=4 l=4 m=14 ad=1.16 as=1.1
 * PMOS reference
 * The matched pair is low-Vt because the standard pfet needs about 1.3 V of
 * gate drive at ss_cold, which leaves the feed cascodes no headroom.
-* 600 um2, strong inversion for matching
-XMPR PREFTAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=60 l=10 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* replica of the source cascode
-XMPRC VBP VBPC PREFTAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 960 um2 for matching, W/L of 15 keeps Vdsat under 0.22 V at every corner
+XMPR PREFTAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=120 l=8 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* equal to the source cascode, four fingers
+* Its Vsd is the mirror's Vsg less the mirror's Vsd, which is smallest at ff_hot, so its Vdsat is kept low.
+XMPRC VBP VBPC PREFTAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * PMOS cascode bias
-* one unit of current
-XMNPB VBPC IREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=3.25 l=16 ad=0.94 as=0.94 pd=7.08 ps=7.08
-* cascode replica at source density
-XMPPB VBPC VBPC PBIASMID VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* triode drop sets mirror Vsd
-XMPPA PBIASMID VBPC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* four units of current
+XMNPB VBPC IREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=3.25 l=16 m=4 ad=0.94 as=0.94 pd=7.08 ps=7.08
+* cascode replica, same L and current density as XMPSC
+XMPPB VBPC VBPC PBIASMID VDDA sky130_fd_pr__pfet_01v8_lvt w=5.71 l=0.5 ad=1.66 as=1.66 pd=12 ps=12
+* triode drop sets the mirror Vsd
+* L sets the split of headroom between mirror and cascode. At 1.5 um both keep 50 mV above Vdsat
+* with CAP at 1.0 V across the supply and temperature range (headroom bench).
+XMPPA PBIASMID VBPC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * NMOS cascode bias
 * This branch hangs from VBPC rather than VBP, so a dead VBNC lifts IREF,
 * turns on the VBPC branch and restarts the loop.
-XMPNB VBNC VBPC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* sized for about 1 uA with VBPC at its wide-swing level, which sets the NMOS units near 0.3 V
+XMPNB VBNC VBPC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2.5 l=4 ad=0.73 as=0.73 pd=5.58 ps=5.58
 * long diode sets unit Vds
 XMNNB VBNC VBNC VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -59,8 +63,8 @@ XMNCPC VCMP_P VBNC CMPPTAIL VSSA sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 ad=1.16 as=
 XMPCP VCMP_P VCMP_P VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Comparator NMOS bias
-* about 1/14 of the reference
-XMPCN CMPNTAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4.1 l=10 ad=1.19 as=1.19 pd=8.78 ps=8.78
+* 1/14 of the reference at its own length
+XMPCN CMPNTAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8.57 l=8 ad=2.49 as=2.49 pd=17.72 ps=17.72
 * shields VBP from comparator kicks
 XMPCNC VCMP_N VBPC CMPNTAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * reference diode for the comparator
@@ -74,10 +78,4 @@ XCDP VDDA VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=2
 XCDPC VBPC VDDA sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Wire load
-cw_vbn IREF VSSA 5f
-cw_vbnc VBNC VSSA 5f
-cw_vbp VBP VDDA 5f
-cw_vbpc VBPC VDDA 5f
-cw_cmpp VCMP_P VSSA 3f
-cw_cmpn VCMP_N VSSA 3f
 .ends ds_bias

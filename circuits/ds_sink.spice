@@ -17,6 +17,4 @@ XMNSD SNKDUMP SNK_DUMP SNKOUT VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 XMND VDDA VDDA SNKDUMP VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Wire load
-cw_snkout SNKOUT VSSA 1f
-cw_snkdump SNKDUMP VSSA 2f
 .ends ds_sink

@@ -3,9 +3,10 @@
 
 * Mirror and cascode
 * matched to the PMOS reference
-XMPS SRCTAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=60 l=10 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* The cascode drain leaves CAP at every stop and costs gain, so it is kept narrow.
-XMPSC SRCOUT VBPC SRCTAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPS SRCTAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=120 l=8 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* wide for headroom with CAP at 1.0 V at 1.62 V
+* The drain leaves CAP at every stop and costs gain, so the four fingers share two drain strips.
+XMPSC SRCOUT VBPC SRCTAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * Steering switches
 * low-Vt, else CAP near 0.5 V starves them
@@ -13,10 +14,9 @@ XMPSW CAP SRC_CAP_B SRCOUT VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 a
 XMPSD SRCDUMP SRC_DUMP_B SRCOUT VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Dump level
-* diode sets the dump level
-XMND SRCDUMP SRCDUMP VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The low-Vt diode holds the dump node within about 60 mV of VREF, so SRCOUT barely moves when
+* the CAP switch closes, and the cascode source does not settle into the start of short intervals.
+XMND SRCDUMP SRCDUMP VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Wire load
-cw_srcout SRCOUT VSSA 0.3f
-cw_srcdump SRCDUMP VSSA 2f
 .ends ds_source

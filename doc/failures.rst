@@ -47,6 +47,43 @@ Start settling of the source
    dump switch follows three gate delays later. At the start both switches are on for a moment
    while CAP sits at VREF, which costs a fixed charge only. The INL fell to 0.38 % at ss_cold.
 
+Source cascode in triode at the top of CAP
+   At ss, 1.62 V and 85 C the source cascode had 0.22 V of Vsd against a Vdsat of 0.33 V with
+   CAP at 0.9 V, and the ``stretch`` bench gave an INL of 1.16 % of span. Its gate bias came
+   from 0.42 um devices that did not follow the 4 um cascode over the corners. The mirror
+   devices are now 120/8 (Vdsat under 0.22 V), the cascodes 20/0.5 in four fingers, and the
+   VBPC replica has the cascode's length and current density (5.71/0.5 at 4 uA). The
+   ``headroom`` bench holds CAP at 1.0 V and finds at least 66 mV above Vdsat on every device of
+   the stack at the corners and crossings.
+
+Reference cascode squeezed at ff_hot
+   The reference cascode sits between the mirror's drain and its gate, so its Vsd is the
+   mirror's Vsg less the mirror's Vsd. With the low threshold of ff_hot this left it in triode
+   (0.276 V against a Vdsat of 0.342 V). Only a lower cascode Vdsat frees it, because the mirror
+   needs its own margin, which is why the cascodes are 20 um wide.
+
+Comparator preset lost with the new mirror
+   XMPCN copies VBP for the comparator's threshold current. At its old 4.1/10 it carried
+   0.4 uA from the 120/8 reference, and the preset fell from 18 mV to 8 mV (``armed`` bench). It
+   is now 8.57/8, one fourteenth of the reference at the same length.
+
+NMOS units near triode after the VBPC change
+   The VBNC branch hangs from VBPC. The new VBPC sits about 0.27 V higher at tt, which cut that
+   branch to about 0.4 uA and left the NMOS units at 0.11 V of Vds. XMPNB is now 2.5/4, and the
+   units sit at 0.25 to 0.38 V again.
+
+Start error from the dump level
+   With the wide cascode the first interval (0.3 ns) read 0.62 % of span short at tt and
+   0.92 % at ss, 1.62 V, 85 C. The dump node sat at 0.82 V, so SRCOUT fell by 0.2 V when the CAP
+   switch closed, and the cascode source settled into the start of the interval. A low-Vt diode
+   (4/1) holds the dump node at 0.59 to 0.67 V, and the INL fell to 0.21 % at tt and 0.29 % at
+   the crossing (stretch bench, schematic, first comparator).
+
+Reset pedestal
+   Releasing the reset switch dropped CAP by 6.3 mV at tt, 5.2 mV at ss_cold and 8.0 mV at
+   ff_hot. Dummy switches of half width on the opposite phase (1.5/0.15 NMOS, 1/0.35 low-Vt
+   PMOS) bring the step to -0.14 to +0.32 mV at the three corners.
+
 Comparator
 ----------
 

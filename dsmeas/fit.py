@@ -28,3 +28,10 @@ def stretch_fit(input_s, stretched_s):
     span = abs(slope) * (x.max() - x.min())
     residual = y - (slope * x + intercept)
     return float(slope), float(100.0 * np.max(np.abs(residual)) / span)
+
+
+def stretch_intercept(input_s, stretched_s):
+    """Return the stretched time of the best-fit line at zero input, which holds the preset and delays."""
+    x, y = _series(input_s, stretched_s)
+    _, intercept = np.polyfit(x, y, 1)
+    return float(intercept)

@@ -43,11 +43,14 @@ module ds_control (
     // sequence the frame
     // The synchronised comparator seen at clock k after the stop was sampled at clock k - 2,
     // so counting starts at clock 3 to leave out the sample taken on the stop edge.
+    // The reset switch closes with the fall of arm and stays closed for a second clock (DONE, then
+    // RESET), because one clock leaves CAP short of VREF by an amount that depends on where it started.
+    // It is also closed while rst_n is low, so the first frame starts from VREF as well.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state        <= IDLE;
             arm          <= 1'b0;
-            reset_cap    <= 1'b0;
+            reset_cap    <= 1'b1;
             code         <= 5'd0;
             valid        <= 1'b0;
             overflow     <= 1'b0;
@@ -71,7 +74,7 @@ module ds_control (
                         elapsed <= 5'd1;
                         count   <= 5'd0;
                     end else if (armed_clocks == ARMED_LIMIT) begin
-                        state     <= RESET;
+                        state     <= DONE;
                         arm       <= 1'b0;
                         reset_cap <= 1'b1;
                     end else begin
@@ -83,17 +86,19 @@ module ds_control (
                     elapsed <= elapsed + 5'd1;
                     if (elapsed >= 5'd2) begin
                         if (!comp_high) begin
-                            state    <= DONE;
-                            arm      <= 1'b0;
-                            code     <= count;
-                            overflow <= 1'b0;
-                            valid    <= 1'b1;
+                            state     <= DONE;
+                            arm       <= 1'b0;
+                            reset_cap <= 1'b1;
+                            code      <= count;
+                            overflow  <= 1'b0;
+                            valid     <= 1'b1;
                         end else if (elapsed == TIMEOUT_CLOCK - 5'd1) begin
-                            state    <= DONE;
-                            arm      <= 1'b0;
-                            code     <= FULL_SCALE;
-                            overflow <= 1'b1;
-                            valid    <= 1'b1;
+                            state     <= DONE;
+                            arm       <= 1'b0;
+                            reset_cap <= 1'b1;
+                            code      <= FULL_SCALE;
+                            overflow  <= 1'b1;
+                            valid     <= 1'b1;
                         end else begin
                             count <= count + 5'd1;
                         end

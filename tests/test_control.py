@@ -20,5 +20,5 @@ def test_sequencer_bench_passes(tmp_path):
     lines = run.stdout.splitlines()
     assert run.returncode == 0
     assert not [line for line in lines if line.startswith("FAIL")]
-    assert sum(line.startswith("PASS") for line in lines) >= 30
+    assert sum(line.startswith("PASS") for line in lines) >= 39
     assert "RESULT failures 0" in lines

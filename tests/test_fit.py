@@ -62,3 +62,18 @@ def test_order_of_points_does_not_matter():
 def test_missing_or_garbled_input_fails(input_s, stretched_s):
     with pytest.raises(MeasurementError):
         stretch_fit(input_s, stretched_s)
+
+
+def test_intercept_known_answer_and_sign():
+    from dsmeas.fit import stretch_intercept
+    assert stretch_intercept(INPUT, 14.0 * INPUT + 7e-9) == pytest.approx(7e-9, rel=1e-9)
+    assert stretch_intercept(INPUT, 14.0 * INPUT - 7e-9) == pytest.approx(-7e-9, rel=1e-9)
+    assert stretch_intercept(INPUT[::-1], 14.0 * INPUT[::-1] + 3.5e-9) == pytest.approx(3.5e-9, rel=1e-9)
+
+
+def test_intercept_rejects_short_or_garbled_input():
+    from dsmeas.fit import stretch_intercept
+    with pytest.raises(MeasurementError):
+        stretch_intercept(INPUT[:2], INPUT[:2])
+    with pytest.raises(MeasurementError):
+        stretch_intercept(INPUT, np.full_like(INPUT, np.nan))

@@ -1,0 +1,17 @@
+Demi-stretch arming delay, dark wait and conversion history
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/circuits/demi_stretch.spice
+.include $ROOT/benches/history_photons.inc
+.include $ROOT/benches/converter_fixture.inc
+
+.control
+set num_threads=1
+option klu
+set wr_singlescale
+set wr_vecnames
+save v(xdut.src_cap_b) v(comp) v(xdut.cap) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(overflow)
+run
+wrdata gates.dat v(xdut.src_cap_b) v(comp) v(xdut.cap)
+wrdata codes.dat v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(overflow)
+.endc
+.end

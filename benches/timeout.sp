@@ -1,0 +1,69 @@
+Demi-stretch margin to the timeout at the top of the range
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/circuits/ds_core.spice
+.include $ROOT/circuits/ds_comparator.spice
+.include $ROOT/circuits/ds_drive.spice
+.include $ROOT/circuits/ds_window.spice
+.include $ROOT/benches/references.inc
+
+* 4 ns plus the largest arming delay allowed
+.param tint=4.6n
+.param tedge=100p
+.param treset=3n
+.param tstart=5n
+
+* commands from bench edges through 50 Ohm
+vreset reset_source 0 pwl(0 {vddd} {treset} {vddd} {treset+tedge} 0)
+rreset reset_source reset_cap 50
+vcharge charge_source 0 pwl(0 0 {tstart-tedge/2} 0 {tstart+tedge/2} {vddd}
++ {tstart+tint-tedge/2} {vddd} {tstart+tint+tedge/2} 0)
+rcharge charge_source charge 50
+vdischarge discharge_source 0 pwl(0 0 {tstart+tint-tedge/2} 0 {tstart+tint+tedge/2} {vddd})
+rdischarge discharge_source discharge 50
+
+* core, comparator and drivers as in demi_stretch
+xcore vdda 0 iref vref cap src_cap_b src_dump_b snk_cap snk_dump rst rst_b vcmp_p vcmp_n ds_core
+xcomparator vdda 0 cap vref vcmp_p vcmp_n cmp_out ds_comparator
+xdrive vddd 0 charge discharge reset_cap cmp_out src_cap_b src_dump_b snk_cap snk_dump rst rst_b comp ds_drive
+cw_src_cap_b src_cap_b 0 8f
+cw_src_dump_b src_dump_b 0 8f
+cw_snk_cap snk_cap 0 8f
+cw_snk_dump snk_dump 0 8f
+cw_rst rst 0 8f
+cw_rst_b rst_b 0 8f
+cw_cmp_out cmp_out 0 5f
+cw_cap cap 0 3f
+xload comp vddd 0 0 vddd vddd comp_q sky130_fd_sc_hd__dfxtp_1
+
+* clock to stop delay of the window
+* A second window with its own driver load times the path from the stop clock edge to DISCHARGE,
+* which the converter adds ahead of the bench command above.
+vclock clock_source 0 pulse(0 {vddd} 2n 100p 100p 1.9n 4n)
+rclock clock_source clk 50
+varm arm_source 0 pwl(0 0 1n 0 1.1n {vddd})
+rarm arm_source arm 50
+vphoton photon_source 0 pwl(0 0 3n 0 3.1n {vddd} 4n {vddd} 4.1n 0)
+rphoton photon_source photon 50
+xwindow vddd 0 photon clk arm window_charge window_discharge stopped ds_window
+xwindow_load vddd 0 window_charge window_discharge 0 0 load_src_cap_b load_src_dump_b load_snk_cap
++ load_snk_dump load_rst load_rst_b load_comp ds_drive
+xstopped_load stopped 0 0 vddd vddd stopped_load sky130_fd_sc_hd__buf_1
+
+.control
+set num_threads=1
+option klu
+save v(cap) v(comp) v(clk) v(window_discharge) v(discharge) v(vddd)
+tran 20p 90.013n
+let half = v(vddd)[0] / 2
+meas tran clock_edge when v(clk)=$&half rise=2
+meas tran window_stop when v(window_discharge)=$&half rise=1
+meas tran stop_command when v(discharge)=$&half rise=1
+meas tran trip when v(comp)=$&half fall=1
+meas tran cap_peak max v(cap)
+echo "clock_edge $&clock_edge" > timeout.dat
+echo "window_stop $&window_stop" >> timeout.dat
+echo "stop_command $&stop_command" >> timeout.dat
+echo "trip $&trip" >> timeout.dat
+echo "cap_peak $&cap_peak" >> timeout.dat
+.endc
+.end
