@@ -1,12 +1,14 @@
 IVERILOG ?= iverilog
 PYTHON   ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 BUILD    := build/rtl
 RTL      := rtl/ds_control.sv rtl/ds_control_cosim.sv
 CONFIG   := signoff/demi_stretch.toml
+CONFIGS  := $(CONFIG) signoff/ds_core.toml
 
-.PHONY: all rtl benches deps test convert clean
+.PHONY: all rtl benches layout deps test convert clean
 
-all: rtl benches
+all: rtl benches layout
 
 rtl: $(BUILD)/ds_control.vvp
 
@@ -20,18 +22,26 @@ $(BUILD)/ds_control.vvp: $(RTL)
 benches:
 	$(PYTHON) -m dsmeas.schedule
 
+# Draw the analog core into build/layout
+layout:
+	$(LAYOUT_PYTHON) layout/ds_core.py
+
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # Conversion sweep of the whole converter at the typical corner, then its codes
 convert: deps all
-	signoff sim $(CONFIG) convert --corner tt
-	cat build/signoff/demi_stretch.sim.convert/spec/convert/tt/post.log
+	@echo "convert: 16 intervals from 0.65 to 4.15 ns through the whole converter at tt"
+	@echo "convert: one ngspice transient of 1.7 us on one core, about 5 to 8 minutes"
+	signoff sim $(CONFIG) convert --corner tt -j 1
+	@grep -E "^codes:|^offset_lsb|^monotonic|^code_error_lsb" build/signoff/demi_stretch.sim.convert/spec/convert/tt/post.log
 
-# Unit tests, then the whole sign-off
+# Unit tests, then the whole sign-off of both configurations
 test: deps all
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	exit $$status
 
 clean:
 	rm -rf build

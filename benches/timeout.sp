@@ -6,8 +6,9 @@ Demi-stretch margin to the timeout at the top of the range
 .include $ROOT/circuits/ds_window.spice
 .include $ROOT/benches/references.inc
 
-* 4 ns plus the largest arming delay allowed
+* 4 ns plus the arming delay, which the control section measures first
 .param tint=4.6n
+.param tphoton=3n
 .param tedge=100p
 .param treset=3n
 .param tstart=5n
@@ -42,7 +43,7 @@ vclock clock_source 0 pulse(0 {vddd} 2n 100p 100p 1.9n 4n)
 rclock clock_source clk 50
 varm arm_source 0 pwl(0 0 1n 0 1.1n {vddd})
 rarm arm_source arm 50
-vphoton photon_source 0 pwl(0 0 3n 0 3.1n {vddd} 4n {vddd} 4.1n 0)
+vphoton photon_source 0 pwl(0 0 {tphoton} 0 {tphoton+0.1n} {vddd} {tphoton+1n} {vddd} {tphoton+1.1n} 0)
 rphoton photon_source photon 50
 xwindow vddd 0 photon clk arm window_charge window_discharge stopped ds_window
 xwindow_load vddd 0 window_charge window_discharge 0 0 load_src_cap_b load_src_dump_b load_snk_cap
@@ -52,7 +53,37 @@ xstopped_load stopped 0 0 vddd vddd stopped_load sky130_fd_sc_hd__buf_1
 .control
 set num_threads=1
 option klu
-save v(cap) v(comp) v(clk) v(window_discharge) v(discharge) v(vddd)
+save v(cap) v(comp) v(clk) v(window_discharge) v(discharge) v(vddd) v(stopped)
+op
+let half = v(vddd) / 2
+set half_supply = "$&half"
+
+* find the arming delay: the shortest photon lead on the 6.05 ns clock edge that still stops there
+setplot const
+let caught = 1.2e-9
+let missed = 0.05e-9
+let step = 0
+while step < 7
+  let lead = (caught + missed) / 2
+  let photon_start = 6.0e-9 - lead
+  alterparam tphoton = $&photon_start
+  reset
+  tran 20p 9.013n
+  if v(stopped)[length(v(stopped)) - 1] > $half_supply
+    let caught = lead
+  else
+    let missed = lead
+  end
+  let step = step + 1
+end
+echo "arming_delay $&caught" > timeout.dat
+
+* convert the top of the range, 4 ns plus that delay
+let interval = 4e-9 + caught
+let photon_start = 6.0e-9 - caught
+alterparam tint = $&interval
+alterparam tphoton = $&photon_start
+reset
 tran 20p 90.013n
 let half = v(vddd)[0] / 2
 meas tran clock_edge when v(clk)=$&half rise=2
@@ -60,7 +91,7 @@ meas tran window_stop when v(window_discharge)=$&half rise=1
 meas tran stop_command when v(discharge)=$&half rise=1
 meas tran trip when v(comp)=$&half fall=1
 meas tran cap_peak max v(cap)
-echo "clock_edge $&clock_edge" > timeout.dat
+echo "clock_edge $&clock_edge" >> timeout.dat
 echo "window_stop $&window_stop" >> timeout.dat
 echo "stop_command $&stop_command" >> timeout.dat
 echo "trip $&trip" >> timeout.dat

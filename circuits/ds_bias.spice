@@ -76,6 +76,4 @@ XCDNC VSSA VBNC VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.
 XCDP VDDA VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * VBPC sits near mid-rail, so a MIM plate is used instead of a MOS gate
 XCDPC VBPC VDDA sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-
-* Wire load
 .ends ds_bias

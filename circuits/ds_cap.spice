@@ -16,6 +16,4 @@ XMPR CAP RST_B VREF VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 
 * that the switch leaves on CAP at release. This keeps the pedestal under 0.5 mV at the corners.
 XMNRD CAP RST_B CAP VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XMPRD CAP RST CAP VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* Wire load
 .ends ds_cap

@@ -1,63 +1,115 @@
 * Demi-stretch ramp comparator
 .subckt ds_comparator VDDA VSSA INP VREF VCMP_P VCMP_N OUT
 
-* threshold reference
-* about 20 kOhm at tt, carries the VCMP_N copy
-XRREF VREF THRESHOLD VSSA sky130_fd_pr__res_high_po w=0.35 l=19.15
-* 1 uA copy of VCMP_N
-XMREFSINK THRESHOLD VCMP_N VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* divide VREF for the threshold
+* A short top unit and 29 equal units give THRESHOLD = 0.98 VREF (VREF - 12 mV) and the
+* cascode bias at about 0.64 VREF. A ratio of like resistors holds the preset through the
+* res_high_po corners. The preset is 12 mV rather than 20 mV because each millivolt costs
+* about 0.2 ns of the margin to the timeout, while 12 mV still clears the reset pedestal and
+* 3 sigma of offset (armed bench).
+XRDIV1 VREF THRESHOLD VSSA sky130_fd_pr__res_high_po w=0.35 l=12.31
+XRDIV2 THRESHOLD DIVIDER2 VSSA sky130_fd_pr__res_high_po w=0.35 l=20.8
+XRDIV3 DIVIDER2 DIVIDER3 VSSA sky130_fd_pr__res_high_po w=0.35 l=20.8
+XRDIV4 DIVIDER3 DIVIDER4 VSSA sky130_fd_pr__res_high_po w=0.35 l=20.8
+XRDIV5 DIVIDER4 DIVIDER5 VSSA sky130_fd_pr__res_high_po w=0.35 l=20.8
+XRDIV6 DIVIDER5 DIVIDER6 VSSA sky130_fd_pr__res_high_po w=0.35 l=20.8
+XRDIV7 DIVIDER6 DIVIDER7 VSSA sky130_fd_pr__res_high_po w=0.35 l=20.8
+XRDIV8 DIVIDER7 DIVIDER8 VSSA sky130_fd_pr__res_high_po w=0.35 l=20.8
+XRDIV9 DIVIDER8 DIVIDER9 VSSA sky130_fd_pr__res_high_po w=0.35 l=20.8
+XRDIV10 DIVIDER9 DIVIDER10 VSSA sky130_fd_pr__res_high_po w=0.35 l=20.8
+XRDIV11 DIVIDER10 CASCODE_BIAS VSSA sky130_fd_pr__res_high_po w=0.35 l=20.8
+XRDIV12 CASCODE_BIAS DIVIDER12 VSSA sky130_fd_pr__res_high_po w=0.35 l=20.8
+XRDIV13 DIVIDER12 DIVIDER13 VSSA sky130_fd_pr__res_high_po w=0.35 l=20.8
+XRDIV14 DIVIDER13 DIVIDER14 VSSA sky130_fd_pr__res_high_po w=0.35 l=20.8
+XRDIV15 DIVIDER14 DIVIDER15 VSSA sky130_fd_pr__res_high_po w=0.35 l=20.8
+XRDIV16 DIVIDER15 DIVIDER16 VSSA sky130_fd_pr__res_high_po w=0.35 l=20.8
+XRDIV17 DIVIDER16 DIVIDER17 VSSA sky130_fd_pr__res_high_po w=0.35 l=20.8
+XRDIV18 DIVIDER17 DIVIDER18 VSSA sky130_fd_pr__res_high_po w=0.35 l=20.8
+XRDIV19 DIVIDER18 DIVIDER19 VSSA sky130_fd_pr__res_high_po w=0.35 l=20.8
+XRDIV20 DIVIDER19 DIVIDER20 VSSA sky130_fd_pr__res_high_po w=0.35 l=20.8
+XRDIV21 DIVIDER20 DIVIDER21 VSSA sky130_fd_pr__res_high_po w=0.35 l=20.8
+XRDIV22 DIVIDER21 DIVIDER22 VSSA sky130_fd_pr__res_high_po w=0.35 l=20.8
+XRDIV23 DIVIDER22 DIVIDER23 VSSA sky130_fd_pr__res_high_po w=0.35 l=20.8
+XRDIV24 DIVIDER23 DIVIDER24 VSSA sky130_fd_pr__res_high_po w=0.35 l=20.8
+XRDIV25 DIVIDER24 DIVIDER25 VSSA sky130_fd_pr__res_high_po w=0.35 l=20.8
+XRDIV26 DIVIDER25 DIVIDER26 VSSA sky130_fd_pr__res_high_po w=0.35 l=20.8
+XRDIV27 DIVIDER26 DIVIDER27 VSSA sky130_fd_pr__res_high_po w=0.35 l=20.8
+XRDIV28 DIVIDER27 DIVIDER28 VSSA sky130_fd_pr__res_high_po w=0.35 l=20.8
+XRDIV29 DIVIDER28 DIVIDER29 VSSA sky130_fd_pr__res_high_po w=0.35 l=20.8
+XRDIV30 DIVIDER29 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=20.8
 
-* tail current
-* six 4 uA units of VCMP_P
+* hold the threshold
+* The tail swings at the crossing and pulls THRESHOLD through the reference gate. 1 pF
+* against the 19 kOhm of the divider keeps that under about 1 mV.
+XCTHRESHOLD THRESHOLD VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* bias the tail
+* three 4 uA units of VCMP_P
 XMTAIL1 TAIL VCMP_P VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTAIL2 TAIL VCMP_P VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTAIL3 TAIL VCMP_P VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMTAIL4 TAIL VCMP_P VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMTAIL5 TAIL VCMP_P VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMTAIL6 TAIL VCMP_P VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* input pair
-* The pair is low-Vt because a standard PMOS needs more than 1 V of gate drive
-* at ss_cold, which leaves no room for the tail at a 0.58 V input. Area is set by offset.
-XMINP DRAIN_INP INP TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMTHRESHOLD DRAIN_REF THRESHOLD TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* compare in wells that follow the gates
+* Low-Vt, because a standard PMOS needs more than 1 V of gate drive at ss_cold. 40 um2 each
+* sets the offset. Each device sits in its own n-well driven by a copy of its gate, so INP
+* does not charge the gate-to-well capacitance (about 70 fF), and the wide short shape keeps
+* the channel charge small. The reference well must not follow INP, or THRESHOLD would move.
+XMINP DRAIN_INP INP TAIL WELL_INP sky130_fd_pr__pfet_01v8_lvt w=100 l=0.4 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+XMREF DRAIN_REF THRESHOLD TAIL WELL_REF sky130_fd_pr__pfet_01v8_lvt w=100 l=0.4 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 
-* keep-alive currents
-* The cascode sources must never float, or their decay while INP is high would make
-* the delay depend on the peak level. A 1 uA copy of VCMP_P holds each one.
-XMKEEPINP DRAIN_INP VCMP_P VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMKEEPREF DRAIN_REF VCMP_P VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* drive the wells
+* Wide short followers keep each well within reach of its 4 uA unit with INP at 0.9 V and
+* VDDA at 1.62 V. Both match, because their difference reaches the pair through the body effect.
+XMWELLINP WELL_INP VCMP_P VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFOLLOWINP VSSA INP WELL_INP WELL_INP sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMWELLREF WELL_REF VCMP_P VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFOLLOWREF VSSA THRESHOLD WELL_REF WELL_REF sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* holds the static well against the tail swing
+XCWELLREF WELL_REF VSSA sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
-* cascodes
-* The gates sit at VSSA and the wells at the sources, so the pair drains stay at one
-* level. The cascodes keep the swing of STAGE1 off INP.
-XMCASINP STAGE1 VSSA DRAIN_INP DRAIN_INP sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMCASREF MIRROR VSSA DRAIN_REF DRAIN_REF sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* cascode the pair drains
+* Gates on 19/30 VREF leave the pair 0.16 to 0.20 V across its drain at every corner and
+* keep its 25 fF of drain junction off the load nodes.
+XMCASINP LOAD_INP CASCODE_BIAS DRAIN_INP DRAIN_INP sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=3 ad=2.9 as=8.7 pd=20.58 ps=61.74
+XMCASREF LOAD_REF CASCODE_BIAS DRAIN_REF DRAIN_REF sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=3 ad=2.9 as=8.7 pd=20.58 ps=61.74
 
-* load mirror
-* long enough for matching
-XMMIRROR MIRROR MIRROR VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMMIRROROUT STAGE1 MIRROR VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* load the first stage
+* About 42 kOhm. Longer loads push the cascodes into triode at ff_hot when INP is high.
+XRLOADINP LOAD_INP VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=45
+XRLOADREF LOAD_REF VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=45
 
-* low clamp on STAGE1
-* Holds STAGE1 near 0.35 V while INP is high, so it has less to climb at the crossing.
-* It burns up to the tail current in that state.
-XMCLAMP VDDA DRAIN_REF STAGE1 VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* amplify in the second stage
+* two 4 uA units of VCMP_P
+XMSECONDTAIL1 SECOND_TAIL VCMP_P VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSECONDTAIL2 SECOND_TAIL VCMP_P VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Low-Vt with the well at VDDA, whose body effect lifts SECOND_TAIL above the mirror at
+* ff_hot. At 4.8 um2 each adds about 1 mV sigma at the input, second only to the pair.
+XMSECOND MIRROR LOAD_INP SECOND_TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSECONDREF STAGE2 LOAD_REF SECOND_TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMMIRROR MIRROR MIRROR VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMMIRROROUT STAGE2 MIRROR VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* About 75 kOhm across the mirror, so that STAGE2 tracks MIRROR instead of sitting at a
+* rail while INP rests 20 mV above the threshold.
+XRSECOND STAGE2 MIRROR VSSA sky130_fd_pr__res_high_po w=0.35 l=80
 
-* second stage
-* low-Vt for an early trip
-XMSTAGE2 STAGE2_CASCODE STAGE1 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* gate at VDDA, removes Miller load
-XMSTAGE2CAS STAGE2 VDDA STAGE2_CASCODE VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* one 4 uA unit
-XMSTAGE2LOAD STAGE2 VCMP_P VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* square up against the mirror level
+* Copies of the mirror diode on STAGE2 and on MIRROR, so that SHARP switches where STAGE2
+* crosses MIRROR at every corner.
+XMSHARP SHARP STAGE2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSHARPREF SHARP_REF MIRROR VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSHARPLOAD SHARP_REF SHARP_REF VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSHARPLOADOUT SHARP SHARP_REF VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* output buffer
+* buffer the output
 * minimum size
-XMBUF1N OUT_BAR STAGE2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMBUF1P OUT_BAR STAGE2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMBUF1N OUT_BAR SHARP VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBUF1P OUT_BAR SHARP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * drives inv_2 and wire
 XMBUF2N OUT OUT_BAR VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMBUF2P OUT OUT_BAR VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
+* Well load
+* n-well to substrate of each pair well, about 12 um by 12 um
+XDWELLINP VSSA WELL_INP sky130_fd_pr__model__parasitic__diode_pd2nw area=150 perim=50
+XDWELLREF VSSA WELL_REF sky130_fd_pr__model__parasitic__diode_pd2nw area=150 perim=50
 .ends ds_comparator

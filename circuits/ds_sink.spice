@@ -15,6 +15,4 @@ XMNSD SNKDUMP SNK_DUMP SNKOUT VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 * Dump level
 * follower sets the dump level
 XMND VDDA VDDA SNKDUMP VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* Wire load
 .ends ds_sink

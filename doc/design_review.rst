@@ -21,8 +21,8 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
      - blocks
      - A sticky arming flag, set by the delayed photon and cleared by ``arm`` low, feeds the
        clock-low decision latch.
-     - ``convert`` bench: 1 ns photons at 27 positions across the clock
-       period, one of them 0.08 ns after a rising edge; ``power`` bench: four full-scale frames.
+     - ``convert`` and ``history`` benches: 1 ns photons at 26 positions across the clock
+       period; ``power`` bench: four full-scale frames.
    * - R2
      - Counting while the synchronised comparator is high starts from samples taken before
        the stop, so codes near 2 ns go missing.
@@ -65,8 +65,9 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
      - blocks
      - The arming delay is 0.3 ns at tt and within 0.2 to 0.6 ns at the corners. The
        ``stretch`` bench drives charge and discharge directly over 0.3 to 4.3 ns.
-     - ``convert`` bench at every corner (``codes_corners``, ``codes_monotonic``). Its probe
-       frames measure the arming delay, and the run fails when it leaves 0.2 to 0.6 ns.
+     - ``convert`` bench at every corner (``codes_corners``, ``codes_monotonic``). The probe
+       frames of the ``history`` bench measure the arming delay (row ``arming_delay``, 0.2 to
+       0.6 ns).
    * - R8
      - The feed units and the sink work at different drain voltages, which moves k by up to
        1.55 % at ff_hot with weak output resistance.
@@ -107,8 +108,8 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
        simulator's gmin. Over 255 clocks (1.02 us) that moves CAP by about 4 uV, and even
        100 pA would stay under 0.03 LSB. A photon in the one reset clock is ignored, which
        costs 0.4 % of the armed time.
-     - ``convert`` bench: one frame after a dark wait of about 280 clocks must give the same
-       code as the same interval without the wait, or the run fails;
+     - ``history`` bench: one frame after a dark wait of about 280 clocks must give the same
+       code as the same interval without the wait (row ``long_wait``);
        ``tests/test_control.py`` checks that ``arm`` drops after exactly 255 clocks.
    * - C2
      - The 21-clock timeout can coincide with a valid long conversion at ss_cold and flag it
@@ -117,15 +118,85 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
      - At the 21st clock the comparator's fall has priority. Overflow is set only if the
        synchronised comparator is still high then.
      - ``tests/test_control.py``: a fall at the 21st clock gives code 18 without overflow, a
-       comparator that never falls gives overflow. The ``convert`` probes at ss_cold reach
-       code 18 at 4.55 ns, the last normal code, with about half a code (2 ns of stretched
-       time) left before the timeout. That is near one sigma of comparator offset, because
-       the comparator is slower than its budget (``failures.rst``). This margin is open.
+       comparator that never falls gives overflow. The margin to the timeout is R14.
    * - C3
      - The 16-code bench skips both ends of the range and nothing bounds the arming delay,
        so a long decision path would stop short photons one clock late unseen.
      - blocks
-     - The ``convert`` bench measures the arming delay with 11 probe frames from 0.15 to
-       0.65 ns and fails when it leaves 0.2 to 0.6 ns. The 16 intervals run from 0.65 to 4.15 ns,
-       inside [d + 0.05, 4 + d - 0.05] ns for every allowed d.
-     - ``convert`` bench at every corner (``codes_corners``, ``codes_monotonic``).
+     - The ``history`` bench measures the arming delay with 11 probe frames from 0.15 to
+       0.65 ns (row ``arming_delay``, 0.2 to 0.6 ns). The 16 intervals run from 0.65 to
+       4.15 ns, inside [d + 0.05, 4 + d - 0.05] ns for every allowed d.
+     - ``convert`` bench at every corner (``codes_corners``, ``codes_monotonic``);
+       ``history`` bench (``arming_delay``).
+
+Review of the first cut
+-----------------------
+
+The first cut on transistors was reviewed by reading its netlists and waveforms and by single
+bench runs on the schematic, at the locked corners and at crossings that the specification's
+ranges allow. Each row below is held by a row of the project's own configuration
+(``signoff/demi_stretch.toml``). Rows still missed stand in ``signoff/pending`` with their
+best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R13
+     - At ss, 1.62 V and 85 C the source cascode is in triode with CAP near 0.9 V, and the
+       stretch INL is 1.16 % of span. The VBPC generator is built of 0.42 um devices that do
+       not follow the cascodes, and the reference cascode is in triode at ff_hot.
+     - fails a row at a crossing
+     - Mirror devices 120/8, cascodes 20/0.5, a VBPC replica at the cascode's length and
+       current density, and a dump level near VREF (``failures.rst``).
+     - ``headroom`` bench, CAP held at 1.0 V: rows ``source_headroom`` (every corner),
+       ``source_headroom_slow_hot`` and ``source_headroom_fast_low``, at least 50 mV above
+       Vdsat on every device of the source stack. ``timeout`` bench row ``cap_peak`` keeps the
+       highest CAP level under that 1.0 V. ``stretch`` bench row ``stretch_inl_slow_hot``.
+   * - R14
+     - At ss_cold the comparator's delay and offset leave about 2 ns of stretched time before
+       the last clock whose sample can end the count, and about 6 % of dice flag overflow at
+       the top of the range.
+     - yield
+     - A new comparator with a third of the input capacitance, and a preset of 12 mV in place
+       of 20 mV. The margin at ss_cold is still under one clock (``signoff/pending``).
+     - ``timeout`` bench, which measures the arming delay d and converts 4 ns + d: rows
+       ``timeout_margin`` (4 ns at every corner) and ``timeout_margin_samples`` (30 samples at
+       ss_cold, each above 0).
+   * - R15
+     - The reset pedestal (5 to 8 mV) and a 6 mV trip shift at ff_hot leave CAP only 4.7 mV
+       above the trip while armed, and 5 of 30 samples start low or undecided.
+     - yield
+     - Half-width dummy switches on the opposite phase cancel the pedestal. The new
+       comparator trips within 0.3 mV of its threshold at every corner.
+     - ``armed`` bench: rows ``armed_margin`` (every one of 30 samples at each corner),
+       ``armed_margin_3sigma`` (mean less 3 sigma above 0) and ``reset_pedestal`` (2 mV).
+   * - R16
+     - SRCOUT follows CAP while charging, so each femtofarad on it takes 0.22 % off k, and k
+       is already 1.2 % low at tt.
+     - margin after layout
+     - XMPSC, XMPSW and XMPSD abut in the layout (0.95 fF of wiring on SRCOUT, extracted). A
+       3 um finger beside the source mirror puts k back on 14 at tt.
+     - ``stretch`` bench on the extracted core (``stretch_factor``); ``core`` bench
+       (``core_stretch_factor`` in ``signoff/ds_core.toml``).
+   * - R17
+     - The bias starts only because the ideal IREF source flies to about 100 V, and a 10 ns
+       supply ramp at ss_cold stops ngspice.
+     - margin
+     - Every bench takes IREF from a PMOS mirror with finite compliance
+       (``benches/references.inc``).
+     - ``powerup`` bench with 10 ns, 1 us and 100 us ramps: rows ``powerup_settle`` (20 us)
+       and ``powerup_comparator`` at every corner.
+   * - R18
+     - The first conversion after power-up and after the armed timeout reads long, because
+       the one reset clock leaves CAP at a level that depends on where it started.
+     - fails a code
+     - ``reset_cap`` is asserted while ``rst_n`` is low, and each reset lasts two clocks, the
+       first overlapping the done step, so the frame stays at 25 clocks.
+     - ``history`` bench row ``rest_history`` (60 ps of stretched time at every corner);
+       ``tests/test_control.py`` checks the two-clock reset and the 25-clock frame.

@@ -8,13 +8,19 @@ from pathlib import Path
 import numpy as np
 
 from dsmeas import MeasurementError
+from dsmeas.armed import NAMES as ARMED_NAMES, armed_figures
 from dsmeas.arming import arming_boundary
 from dsmeas.codes import code_error, monotonic
-from dsmeas.fit import stretch_fit
+from dsmeas.core import measure as core_measure
+from dsmeas.fit import stretch_fit, stretch_intercept
+from dsmeas.headroom import read_margins
 from dsmeas.frames import assign, gate_intervals, read_codes
+from dsmeas.history import history_spread, stretched_times
 from dsmeas.jitter import BOLTZMANN, combine_rms, integrated_rms, window_charge_rms
 from dsmeas.oplog import check_log_file
-from dsmeas.schedule import CLOCK_PERIOD_S, POWER_PITCH, convert_frames, power_frames
+from dsmeas.powerup import BIAS_LINES, RAMPS_S, final_high, latest_settle, named_columns
+from dsmeas.schedule import CLOCK_PERIOD_S, POWER_PITCH, convert_frames, history_frames, power_frames
+from dsmeas.timeout import timeout_margin
 from dsmeas.wave import read_table
 
 FULL_SCALE_S = 4.3e-9
@@ -67,6 +73,9 @@ def stretch(folder):
     print(f"k_gate = {k_gate:.5f}")
     print(f"k = {k:.5f}")
     print(f"inl_pct = {inl:.4f}")
+    # The intercept carries the preset, the delays and the comparator offset, so its spread over
+    # mismatch samples, in 4 ns clocks, is the spread of the constant code offset.
+    print(f"intercept_ns = {stretch_intercept(applied, stretched) * 1e9:.4f}")
 
 
 def read_named(path, names):
@@ -140,22 +149,24 @@ def read_frames(folder, frames, level):
     return [code for code, _ in results]
 
 
-# Arming delay that keeps the 16 intervals 0.05 ns inside the converted range
-ARMING_LIMITS_S = (0.2e-9, 0.6e-9)
-
-
 def convert(folder):
     check_log_file(folder / "run.log")
     frames = convert_frames()
     codes = read_frames(folder, frames, environment_float("SIGNOFF_VDDD") / 2)
-    kinds = [frame.kind for frame in frames]
-
-    # Sixteen intervals
-    intervals = [frame.interval_s for frame in frames if frame.kind == "main"]
-    main_codes = [code for frame, code in zip(frames, codes) if frame.kind == "main"]
-    error, offset = code_error(intervals, main_codes)
-    print(f"codes: {' '.join(str(code) for code in main_codes)}")
+    intervals = [frame.interval_s for frame in frames]
+    error, offset = code_error(intervals, codes)
+    print(f"codes: {' '.join(str(code) for code in codes)}")
     print(f"offset_lsb = {offset:.3f}")
+    print(f"monotonic = {int(monotonic(intervals, codes))}")
+    print(f"code_error_lsb = {error:.3f}")
+
+
+def history(folder):
+    check_log_file(folder / "run.log")
+    level = environment_float("SIGNOFF_VDDD") / 2
+    frames = history_frames()
+    codes = read_frames(folder, frames, level)
+    kinds = [frame.kind for frame in frames]
 
     # Arming delay from the probes
     probes = [(frame.interval_s, code) for frame, code in zip(frames, codes) if frame.kind == "probe"]
@@ -166,18 +177,17 @@ def convert(folder):
     change = abs(codes[kinds.index("long_wait")] - codes[kinds.index("twin")])
     print(f"long_wait_code_change = {change}")
 
-    print(f"monotonic = {int(monotonic(intervals, main_codes))}")
-    print(f"code_error_lsb = {error:.3f}")
-    check_window(delay, change)
-
-
-def check_window(delay_s, code_change):
-    """Fail a conversion sweep whose intervals leave the range or whose code drifts in the dark."""
-    if not ARMING_LIMITS_S[0] <= delay_s <= ARMING_LIMITS_S[1]:
-        raise MeasurementError(f"arming delay {delay_s * 1e9:.3f} ns is outside 0.2 to 0.6 ns, "
-                               "so the 16 intervals are not inside the converted range")
-    if code_change:
-        raise MeasurementError(f"the code moved by {code_change} after a long dark wait")
+    # Stretched time after the start and after the timeout, against a later frame
+    table = read_table(folder / "gates.dat")
+    if "v(xdut.cap)" not in table:
+        raise MeasurementError("gates.dat lacks v(xdut.cap)")
+    chosen = [frames[kinds.index(kind)] for kind in ("first", "long_wait", "twin")]
+    first, after_timeout, later = stretched_times(table, "v(xdut.src_cap_b)", "v(comp)", level, chosen)
+    print("stretched time of the same interval, and CAP just before its photon")
+    for name, frame, value in zip(("first", "after timeout", "later"), chosen, (first, after_timeout, later)):
+        rest_v = np.interp(frame.photon_s - 1e-9, table["time"], table["v(xdut.cap)"])
+        print(f"  {name:13s} {value * 1e9:8.4f} ns  rest {rest_v * 1e3:8.3f} mV")
+    print(f"rest_history_ps = {history_spread(later, [first, after_timeout]) * 1e12:.1f}")
 
 
 def power(folder):
@@ -203,7 +213,70 @@ def power(folder):
     print(f"analog_uw = {average_w * 1e6:.2f}")
 
 
-BENCHES = {"stretch": stretch, "jitter": jitter, "convert": convert, "power": power}
+def headroom(folder):
+    check_log_file(folder / "run.log", marker="No. of Data Rows")
+    try:
+        text = (folder / "headroom.dat").read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read headroom.dat: {error.strerror}") from error
+    margins = read_margins(text)
+    print("headroom: Vsd - Vdsat of the source stack with CAP at its top level (schematic)")
+    for name, value in margins.items():
+        print(f"{name}_mv = {value:.1f}")
+    print(f"margin_mv = {min(margins.values()):.1f}")
+
+
+def timeout(folder):
+    check_log_file(folder / "run.log")
+    names = ("arming_delay", "clock_edge", "window_stop", "stop_command", "trip", "cap_peak")
+    values = read_named(folder / "timeout.dat", names)
+    margin, stretched, clock_to_stop = timeout_margin(
+        values["clock_edge"], values["window_stop"], values["stop_command"], values["trip"])
+    print("timeout: 4 ns plus the arming delay against the last clock that can end the count")
+    print(f"arming_delay_ns = {values['arming_delay'] * 1e9:.3f}")
+    print(f"clock_to_stop_ns = {clock_to_stop * 1e9:.3f}")
+    print(f"stretched_ns = {stretched * 1e9:.3f}")
+    print(f"cap_peak_v = {values['cap_peak']:.4f}")
+    print(f"margin_ns = {margin * 1e9:.3f}")
+
+
+def armed(folder):
+    check_log_file(folder / "run.log")
+    values = read_named(folder / "armed.dat", ARMED_NAMES)
+    figures = armed_figures(values, environment_float("SIGNOFF_VDDD"))
+    print("armed: CAP at rest after the reset against the static trip of the comparator")
+    print(f"comp_armed_v = {values['comp_armed']:.3f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
+
+
+def powerup(folder):
+    check_log_file(folder / "run.log")
+    level = environment_float("SIGNOFF_VDDD") / 2
+    table = read_table(folder / "bias.dat")
+    time = named_columns(table, ["time"])["time"]
+    latest_s = []
+    lowest_v = []
+    high = []
+    print("power-up: latest bias line to settle within 1 mV, counted from the end of each supply ramp")
+    for copy, ramp_s in RAMPS_S.items():
+        lines = named_columns(table, [f"v(x{copy}.{line})" for line in BIAS_LINES])
+        settle_s, name = latest_settle(time, lines, ramp_s)
+        comp = named_columns(table, [f"v({copy}_comp)"])[f"v({copy}_comp)"]
+        high.append(final_high(comp, level))
+        latest_s.append(settle_s)
+        lowest_v.append(min(np.min(value) for value in lines.values()))
+        print(f"  ramp {ramp_s * 1e6:8.3f} us  {name:24s} {settle_s * 1e6:7.3f} us  "
+              f"lowest {lowest_v[-1] * 1e3:7.2f} mV  comp {'high' if high[-1] else 'low'}")
+    # Round first, so a line that only touches ground prints as 0 rather than -0
+    print(f"lowest_bias_v = {round(min(lowest_v), 4) + 0.0:.4f}")
+    print(f"comp_high = {int(all(high))}")
+    print(f"settle_us = {max(latest_s) * 1e6:.3f}")
+
+
+BENCHES = {"stretch": stretch, "jitter": jitter, "convert": convert, "power": power,
+           "headroom": headroom, "timeout": timeout, "armed": armed,
+           "history": history, "powerup": powerup, "core": core_measure}
 
 
 def main(argv=None):
