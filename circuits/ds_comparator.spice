@@ -58,17 +58,24 @@ XMINP DRAIN_INP INP TAIL WELL_INP sky130_fd_pr__pfet_01v8_lvt w=100 l=0.4 nf=10 
 XMREF DRAIN_REF THRESHOLD TAIL WELL_REF sky130_fd_pr__pfet_01v8_lvt w=100 l=0.4 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 
 * drive the wells
-* Wide short followers keep each well within reach of its 4 uA unit with INP at 0.9 V and
-* VDDA at 1.62 V. Both match, because their difference reaches the pair through the body effect.
+* Wide short followers keep each well within reach of its source with INP at 0.9 V and VDDA at
+* 1.62 V. Both match, because their difference reaches the pair through the body effect. Three
+* 4 uA units per well let WELL_INP follow CAP back from the undershoot within the two reset
+* clocks, so the well does not pull CAP through the gate after the reset opens.
+* One unit left the rest level 300 ps of stretched time off after a conversion (history bench).
 XMWELLINP WELL_INP VCMP_P VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMWELLINP2 WELL_INP VCMP_P VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMWELLINP3 WELL_INP VCMP_P VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFOLLOWINP VSSA INP WELL_INP WELL_INP sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XMWELLREF WELL_REF VCMP_P VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMWELLREF2 WELL_REF VCMP_P VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMWELLREF3 WELL_REF VCMP_P VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFOLLOWREF VSSA THRESHOLD WELL_REF WELL_REF sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * holds the static well against the tail swing
 XCWELLREF WELL_REF VSSA sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
 * cascode the pair drains
-* Gates on 19/30 VREF leave the pair 0.16 to 0.20 V across its drain at every corner and
+* Gates on about 0.64 VREF leave the pair 0.16 to 0.20 V across its drain at every corner and
 * keep its 25 fF of drain junction off the load nodes.
 XMCASINP LOAD_INP CASCODE_BIAS DRAIN_INP DRAIN_INP sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=3 ad=2.9 as=8.7 pd=20.58 ps=61.74
 XMCASREF LOAD_REF CASCODE_BIAS DRAIN_REF DRAIN_REF sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=3 ad=2.9 as=8.7 pd=20.58 ps=61.74

@@ -111,10 +111,94 @@ Delay and offset above target
    ``stretch`` bench is unaffected, but the margin to the timeout is smaller. At ss_cold the
    top of the range (4.55 ns) converts to code 18, the last normal code, with about 2 ns of
    stretched time to spare, which one sigma of comparator offset (about 5 mV at 3.2 mV/ns)
-   nearly uses up. This stays open for the comparator's next revision.
+   nearly uses up. The comparator was redesigned, as the next entries tell.
+
+Input capacitance of the pair
+   The first pair added about 85 fF to CAP, most of it gate-to-well capacitance. The new pair
+   (low-Vt 100/0.4 in ten fingers) sits in wells that followers drive from its own gates, so
+   INP no longer charges that capacitance. The comparator adds 16 to 27 fF over the corners,
+   and the threshold comes from a divider of like res_high_po units across VREF, whose ratio
+   holds the preset through the resistor corners (trip within 0.4 mV of its threshold at the
+   seven corners and crossings, scratch runs).
+
+Delay still above target
+   The redesign kept the delay near 4.0 to 5.4 ns on a 4 to 7 mV/ns ramp over the corners and
+   crossings, against 3 ns. Its lower input capacitance steepens the discharge, which shortens
+   the preset time, and that is where the timeout margin was gained.
+
+Timeout margin at ss_cold
+   The ``timeout`` bench converts 4 ns plus the measured arming delay and asks for 4 ns
+   between the comparator's fall and the last clock whose sample can still end the count
+   (19 clocks after the stop). Three designs were measured on the extracted core:
+
+   - First-cut comparator, 20 mV preset, the 0.6 ns bound in place of the measured delay:
+     3.09 ns at tt.
+   - Redesigned comparator, 20 mV preset: 3.35 ns at tt, 1.27 ns at ss_cold, 3.17 ns at
+     ff_hot and -2.12 ns at ss, 1.62 V, 85 C.
+   - Preset lowered to 12 mV: 4.70 ns at tt, 2.75 ns at ss_cold and -0.35 ns at ss, 1.62 V,
+     85 C, where the top of the range overflows.
+
+   At ss_cold the stretched time at 4.56 ns is 72.2 ns, of which 8 ns are preset, comparator
+   delay and driver delays, and the window adds 1.0 ns from the clock edge to the stop. The
+   preset cannot fall much further, because the armed margin is 0.6 mV above 3 sigma at ff_hot
+   already (``armed`` bench). The row stays open in ``signoff/pending``. A faster comparator,
+   or a synchroniser that decides on the sample one clock later, would close it.
+
+Rest level after a conversion
+   With the two-clock reset and the first comparator the rest level still depended on the
+   frame before by 66.5 ps of stretched time at tt and 61.9 ps at ss_cold, from the
+   comparator's flip kicking its tail bias VCMP_P. The redesigned comparator recovers more
+   slowly after a conversion, and the frame after the armed timeout reads 0.30 ns short of a
+   later one at tt (CAP rests 1.37 mV lower, ``history`` bench). The row stays open in
+   ``signoff/pending``.
+
+Layout of the core
+------------------
+
+Long SNKOUT route
+   With the sink cascode in the middle of the NMOS array, SNKOUT carried 30.8 fF over about
+   190 um, which added about 10 ns of stretched-time offset. The sink cascode now sits beside
+   the sink switches, and the long route runs on SNKTAIL.
+
+Wiring on SRCOUT
+   Local interconnect along the whole 20 um drain of XMPSC gave SRCOUT 2.06 fF of wiring. The
+   drain is contacted only at the strip ends, and SRCTAIL is reached through pads, which
+   leaves 0.95 fF (``signoff extract``).
+
+Wiring on CAP
+   Long parallel runs to far collectors gave CAP 35.6 fF, with 2.2 fF each to RST and SRCDUMP.
+   Every device on CAP now sits in one cluster on short met3 lines, which gives 18 fF.
+
+Shorts in the routing channel
+   Tracks from both sides of the channel landed on each other's lines (VBP on VBPC, SNKOUT on
+   VBNC). The array and the other blocks now have their own line groups, joined in met4.
+
+Latch-up and implant rules
+   Tall devices in the rows were more than 15 um from a tap (LU.2, LU.3), and lvtn and psdm
+   were too close between the switch strip and XMPSC. A local tap sits under each supply
+   column, and the implant boxes are merged.
+
+Ratio fault that did not match
+   The first version of the planted ratio fault turned a dummy into a feed unit, which left
+   the other dummies of that row on the IREF and VBNC strips, and LVS does not drop those. The
+   fault takes a comparator-bias position instead.
 
 Window, drivers and logic
 -------------------------
+
+Reset switch open during reset
+   While ``rst_n`` was low the logic held the reset switch open, so CAP floated to 810 mV and
+   the first frame read 0.5 to 0.8 ns long. ``reset_cap`` is now asserted while ``rst_n`` is
+   low.
+
+One reset clock too short
+   One clock did not let VREF recover through its 200 Ohm and 10 pF, nor the switch settle,
+   so the rest level followed the level CAP started from. The reset now lasts two clocks, the
+   first overlapping the done step, and the frame stays at 25 clocks.
+
+Reset release on a clock edge
+   The converter fixture released the logic reset at 10 ns, at the same instant as the
+   10.05 ns clock edge, so the logic saw both at once. The release is at 12 ns.
 
 d_cosim image used twice
    A standalone ``op`` before ``tran`` starts the Icarus image once, and the transient then
@@ -151,6 +235,16 @@ Reset skew
 
 Benches
 -------
+
+Step error in the history frames
+   The 200 ps step limit left up to 4 ps of error on the charge window, which the stretch turns
+   into 50 ps of stretched time. A dummy source in ``history_photons.inc`` holds the step to
+   20 ps over the three compared frames only.
+
+Core bench guards
+   The core bench first failed at ss_cold, where a 0.3 ns window lifts CAP by only 9.6 mV
+   against a 10 mV guard, and at ff_hot, where the run ended before CAP returned. The guard is
+   2 mV, and each run lasts 5 + 16 T + 25 ns.
 
 Last step too small
    A transient whose stop time fell on certain values stalled on a 1e-23 s last step
