@@ -41,8 +41,8 @@ def assign(frames, events):
     return matched
 
 
-def gate_intervals(table, node, level, frames):
-    """Return the charge window at the source switch gate of each frame (falling to rising edge)."""
+def charge_windows(table, node, level, frames):
+    """Return the (start, stop) of the charge window at the source switch gate of each frame."""
     time = table["time"]
     falls = crossings(time, table[node], level, "fall")
     rises = crossings(time, table[node], level, "rise")
@@ -55,5 +55,10 @@ def gate_intervals(table, node, level, frames):
         rise = rises[rises > fall[0]]
         if rise.size == 0:
             raise MeasurementError(f"charge from {fall[0] * 1e9:.2f} ns never stops")
-        result.append(float(rise[0] - fall[0]))
+        result.append((float(fall[0]), float(rise[0])))
     return result
+
+
+def gate_intervals(table, node, level, frames):
+    """Return the charge window at the source switch gate of each frame (falling to rising edge)."""
+    return [stop - start for start, stop in charge_windows(table, node, level, frames)]

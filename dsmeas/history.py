@@ -4,6 +4,7 @@ import numpy as np
 
 from dsmeas import MeasurementError
 from dsmeas.schedule import CLOCK_PERIOD_S, FRAME_PITCH
+from dsmeas.frames import charge_windows
 from dsmeas.wave import crossings
 
 
@@ -13,21 +14,9 @@ def stretched_times(table, gate, comp, level, frames):
     if missing:
         raise MeasurementError(f"the table lacks {', '.join(missing)}")
     time = table["time"]
-    starts = crossings(time, table[gate], level, "fall")
-    stops = crossings(time, table[gate], level, "rise")
     falls = crossings(time, table[comp], level, "fall")
     result = []
-    for frame in frames:
-        # Find this frame's charge window
-        begin = frame.photon_s - CLOCK_PERIOD_S / 4
-        start = starts[(starts > begin) & (starts < begin + 3 * CLOCK_PERIOD_S)]
-        if start.size != 1:
-            raise MeasurementError(f"{start.size} charge starts near the photon at {frame.photon_s * 1e9:.2f} ns")
-        stop = stops[stops > start[0]]
-        if stop.size == 0:
-            raise MeasurementError(f"charge from {start[0] * 1e9:.2f} ns never stops")
-        stop_s = float(stop[0])
-
+    for frame, (_, stop_s) in zip(frames, charge_windows(table, gate, level, frames)):
         # Take the first fall of comp after the stop, inside the frame
         if np.interp(stop_s, time, table[comp]) <= level:
             raise MeasurementError(f"comp is already low at the charge stop at {stop_s * 1e9:.2f} ns")
