@@ -173,7 +173,9 @@ best figure.
        above the trip while armed, and 5 of 30 samples start low or undecided.
      - yield
      - Half-width dummy switches on the opposite phase cancel the pedestal. The new
-       comparator trips within 0.3 mV of its threshold at every corner.
+       comparator trips within 0.4 mV of its threshold at every corner. With the preset
+       lowered to 12 mV for R14, one of 30 samples at ff_hot rests 0.43 mV below its trip
+       (``signoff/pending``).
      - ``armed`` bench: rows ``armed_margin`` (every one of 30 samples at each corner),
        ``armed_margin_3sigma`` (mean less 3 sigma above 0) and ``reset_pedestal`` (2 mV).
    * - R16
@@ -197,6 +199,8 @@ best figure.
        the one reset clock leaves CAP at a level that depends on where it started.
      - fails a code
      - ``reset_cap`` is asserted while ``rst_n`` is low, and each reset lasts two clocks, the
-       first overlapping the done step, so the frame stays at 25 clocks.
+       first overlapping the done step, so the frame stays at 25 clocks. The comparator's
+       well followers carry three units so that its input well settles within the reset. The
+       row is met at tt and ss_cold and missed at ff_hot (``signoff/pending``).
      - ``history`` bench row ``rest_history`` (60 ps of stretched time at every corner);
        ``tests/test_control.py`` checks the two-clock reset and the 25-clock frame.

@@ -121,10 +121,34 @@ Input capacitance of the pair
    holds the preset through the resistor corners (trip within 0.4 mV of its threshold at the
    seven corners and crossings, scratch runs).
 
+Threshold following the resistor corner
+   The threshold resistor carried a current copy, so the res_high_po corners moved the preset
+   by about 3 mV and left it 7.7 mV off at ff_hot. The threshold now comes from a divider of
+   like units across VREF.
+
+Wells of the pair
+   A shared well dragged THRESHOLD 9 mV down on the ramp, so each device of the pair has its
+   own well, and the reference well is held by 0.5 pF. A 40/1 follower ran out of headroom at
+   ss_cold with INP at 0.9 V, so the followers are 40/0.35.
+
+Loads at ff_hot
+   With the tail only about 0.65 V above ground at ff_hot, an NMOS mirror load put the pair in
+   triode (trip 2 mV off, 52 uA). The first stage has low-Vt cascodes on a divider tap and
+   42 kOhm poly loads.
+
 Delay still above target
    The redesign kept the delay near 4.0 to 5.4 ns on a 4 to 7 mV/ns ramp over the corners and
-   crossings, against 3 ns. Its lower input capacitance steepens the discharge, which shortens
-   the preset time, and that is where the timeout margin was gained.
+   crossings, against 3 ns. At ss_cold the first stage takes 1.9 ns, the second 0.75 ns, the
+   sharpening stage 1.2 ns and the buffers 0.4 ns. Its lower input capacitance steepens the
+   discharge, which shortens the preset time, and that is where the timeout margin was gained.
+
+Well recovery after a conversion
+   After a conversion CAP sits below the threshold, and the input well slews back with its
+   follower's current. With one 4 uA unit the well was still moving when the reset opened and
+   pulled CAP by 1.4 mV through the gate (``history`` bench, 303 ps at tt). Three units per
+   follower bring that to 30 ps, but the comparator then draws 47 to 52 uA, over its 40 uA
+   target. The 3-sigma offset at ff_hot is 9.3 to 10.8 mV over two sets of 30 samples, over
+   its 9 mV target.
 
 Timeout margin at ss_cold
    The ``timeout`` bench converts 4 ns plus the measured arming delay and asks for 4 ns
@@ -141,16 +165,28 @@ Timeout margin at ss_cold
    At ss_cold the stretched time at 4.56 ns is 72.2 ns, of which 8 ns are preset, comparator
    delay and driver delays, and the window adds 1.0 ns from the clock edge to the stop. The
    preset cannot fall much further, because the armed margin is 0.6 mV above 3 sigma at ff_hot
-   already (``armed`` bench). The row stays open in ``signoff/pending``. A faster comparator,
-   or a synchroniser that decides on the sample one clock later, would close it.
+   already (``armed`` bench). With three 4 uA units on each well follower (next entry) the CI
+   run gives 5.49 ns at tt, 3.45 ns at ss_cold, 5.27 ns at ff_hot and 0.50 ns at ss, 1.62 V,
+   85 C. The rows stay open in ``signoff/pending``. A faster comparator, or a synchroniser
+   that decides on the sample one clock later, would close them.
+
+Armed margin with the lower preset
+   With the 20 mV preset and the first comparator the least armed margin was 6.8 mV over 30
+   samples at tt (offset sigma 5.1 mV). With the redesigned comparator and the 12 mV preset it
+   was 3.3 mV over 30 samples at each corner. With three units per well follower one of the
+   30 samples at ff_hot rests 0.43 mV below its trip, although the mean less 3 sigma stays at
+   0.63 mV. The row ``armed_margin`` stays open in ``signoff/pending``.
 
 Rest level after a conversion
    With the two-clock reset and the first comparator the rest level still depended on the
    frame before by 66.5 ps of stretched time at tt and 61.9 ps at ss_cold, from the
-   comparator's flip kicking its tail bias VCMP_P. The redesigned comparator recovers more
-   slowly after a conversion, and the frame after the armed timeout reads 0.30 ns short of a
-   later one at tt (CAP rests 1.37 mV lower, ``history`` bench). The row stays open in
-   ``signoff/pending``.
+   comparator's flip kicking its tail bias VCMP_P. With one unit per well follower the
+   redesigned comparator gave 303 ps at tt (the frame after the armed timeout rested 1.37 mV
+   lower than a later one), 10 pF on VCMP_P gave 297 ps, a third reset clock (a scratch
+   sequencer with a 26-clock frame, not kept) gave 104 ps, and three units per follower gave
+   30 ps (``history`` bench at tt, extracted core). In the CI run the last design gives
+   30.4 ps at tt, 25.8 ps at ss_cold and 88.9 ps at ff_hot, where the input well still
+   settles after the reset opens. The row ``rest_history`` stays open in ``signoff/pending``.
 
 Layout of the core
 ------------------

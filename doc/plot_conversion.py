@@ -32,7 +32,7 @@ def main():
                                            gridspec_kw={"height_ratios": [2, 3]})
     analog.plot(time_ns, table["v(xdut.cap)"][inside], color="black")
     analog.set_ylabel("CAP (V)")
-    analog.set_title(f"One conversion at tt, {frame.interval_s * 1e9:.2f} ns (schematic, convert bench)")
+    analog.set_title(f"One conversion at tt, {frame.interval_s * 1e9:.2f} ns (extracted core, convert bench)")
     signals = ["v(clk)", "v(photon)", "v(arm)", "v(stopped)", "v(comp)"]
     for offset, name in enumerate(reversed(signals)):
         logic.plot(time_ns, table[name][inside] / 1.8 * 0.8 + 1.2 * offset, label=name[2:-1])

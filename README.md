@@ -16,7 +16,7 @@ of input time, over input intervals from 0.3 to 4.3 ns, at 10 MS/s.
  VREF ─────►│   │    ds_cap: MIM and reset switch to VREF ────┘         │
             └───┼──────────────────────────────┬──────────────────────┘
                 │ comparator bias              ▼ CAP
-                └──────────────────────► ds_comparator (threshold VREF - 20 mV)
+                └──────────────────────► ds_comparator (threshold VREF - 12 mV)
                                                │
  PHOTON ──► ds_window ──charge, discharge──► ds_drive ──► switch gates in ds_core
  CLK ─────► (kit cells)                       ds_drive ──► comp
@@ -27,54 +27,147 @@ of input time, over input intervals from 0.3 to 4.3 ns, at 10 MS/s.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated by `signoff`
-with the kit's models at each corner, and comes from the bench named in the last column. The
-corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C). The
-figures were read from `make test` (`signoff run signoff/demi_stretch.toml`) on the committed
-sources. The model, the logic flow and the layout are not built yet, and their rows stand in
-`signoff/pending`.
+The core (`ds_core`: bias, source, sink and capacitor) is drawn by `layout/ds_core.py` and
+every bench that holds it simulates its extracted netlist (Magic, capacitance only). The
+comparator, the window and the drivers are still schematics with estimated wire loads, and
+the `headroom` bench holds the schematic bias and source so that it can read each device's
+Vdsat. Every figure below comes from `.ci/run` (`make test`, which runs `signoff run` on
+`signoff/demi_stretch.toml` and `signoff/ds_core.toml`) on the committed sources, on 8 cores,
+from the bench named in the last column. The corners are tt (1.8 V, 25 C), ss_cold (1.62 V,
+-20 C) and ff_hot (1.98 V, 85 C).
 
-| figure | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| stretch factor k | 13.58 to 14.42 | 13.838 | 13.910 | 13.866 | stretch |
-| stretched-time INL (% of span) | 1.0 | 0.29 | 0.38 | 0.30 | stretch |
-| mismatch sigma/mean of k, 30 samples | 0.01 | 0.0068 | | | stretch |
-| code error of 16 intervals (LSB) | 1.0 at tt, 1.5 | 0.49 | 0.49 | 0.49 | convert |
-| 16 codes monotonic | 1 | 1 | 1 | 1 | convert |
-| constant code offset (LSB) | reported | 1.78 | 1.97 | 1.60 | convert |
-| arming delay (ns) | 0.2 to 0.6 | 0.325 | 0.575 | 0.225 | convert |
-| code change after a long dark wait | 0 | 0 | 0 | 0 | convert |
-| analog power at 10 MS/s, full scale (uW) | 250 | 134.6 | | | power |
-| input-referred jitter, estimate from .noise (ps rms) | 15 (stretch) | 9.9 | 9.2 | 11.4 | jitter |
+| figure | limit | tt | ss_cold | ff_hot | view | bench |
+|---|---|---|---|---|---|---|
+| stretch factor k | 13.58 to 14.42 | 13.992 | 14.137 | 13.892 | extracted core | stretch |
+| stretched-time INL (% of span) | 1.0 | 0.41 | 0.37 | 0.36 | extracted core | stretch |
+| mismatch sigma/mean of k, 30 samples | 0.01 | 0.0065 | | | extracted core | stretch |
+| code error of 16 intervals (LSB) | 1.0 at tt, 1.5 | 0.458 | 0.458 | 0.458 | extracted core | convert |
+| 16 codes monotonic | 1 | 1 | 1 | 1 | extracted core | convert |
+| constant code offset before trim (LSB) | reported | 1.92 | 1.47 | 2.37 | extracted core | convert |
+| analog power at 10 MS/s, full scale (uW) | 250 | 163.7 | | | extracted core | power |
+| input-referred jitter, estimate from .noise (ps rms) | 15 (stretch) | 9.78 | 9.30 | 10.40 | extracted core | jitter |
+| stretch factor of the core alone | 13.58 to 14.42 | 14.108 | 14.232 | 13.999 | extracted core | core |
 
-The 16 intervals run from 0.65 to 4.15 ns. At tt they give the codes 4 5 6 7 7 8 9 10 11 11
-12 13 14 15 15 16. The jitter is an estimate from `.noise` analyses of the source, the sink,
-the comparator and the reset switch, because ngspice has no periodic noise analysis and its
-devices are silent in a transient.
+The 16 intervals run from 0.65 to 4.15 ns. At tt they give the codes 4 5 6 7 7 8 9 10 11 12
+12 13 14 15 16 16. The constant code offset is not trimmed. Over the 30 mismatch samples of
+the `stretch` bench at tt the intercept of stretched against input time, which carries the
+preset, the delays and the comparator offset, has a mean of 9.41 ns and a sigma of 0.76 ns,
+so the code offset before trim varies by 0.19 LSB (sigma) around the 1.92 LSB that the
+`convert` bench finds at tt. The jitter is an estimate from `.noise` analyses of the source,
+the sink, the comparator and the reset switch, because ngspice has no periodic noise analysis
+and its devices are silent in a transient.
 
 ![One conversion at tt](doc/conversion_tt.png)
 
-The plot shows one conversion of 4.15 ns from the `convert` bench at tt on the schematic,
-drawn by `python3 doc/plot_conversion.py RUN_FOLDER` from the bench's run folder.
+The plot shows one conversion of 4.15 ns from the `convert` bench at tt (extracted core),
+drawn by `python3 doc/plot_conversion.py RUN_FOLDER` from the bench's run folder of the same
+`.ci/run`.
+
+### Rows of the project's own configuration
+
+These rows hold the findings of the design review (`doc/design_review.rst`) and the crossings
+of the supply and temperature ranges that the locked corners miss.
+
+| row | figure | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|---|
+| source_headroom | smallest Vsd - Vdsat of the source stack, CAP at 1.0 V (mV, schematic) | at least 50 | 85.0 | 72.3 | 66.0 | headroom |
+| source_headroom_slow_hot, _fast_low | the same at ss 1.62 V 85 C and at ff 1.62 V -20 C (mV) | at least 50 | | 74.0 | 78.0 | headroom |
+| stretch_inl_slow_hot | stretched-time INL at ss 1.62 V 85 C (% of span) | 1.0 | | 0.62 | | stretch |
+| timeout_margin | comparator fall to the last deciding clock, 4 ns + d (ns) | at least 4 | 5.49 | **3.45** | 5.27 | timeout |
+| timeout_margin_samples | the same, least of 30 samples (ns) | above 0 | | 1.71 | | timeout |
+| timeout_margin_slow_hot | the same at ss 1.62 V 85 C (ns) | at least 4 | | **0.50** | | timeout |
+| cap_peak | highest CAP level at 4 ns + d (V) | at most 1.0 | 0.856 | 0.846 | 0.875 | timeout |
+| armed_margin | CAP at rest less the static trip, least of 30 samples (mV) | above 0 | 1.81 | 2.76 | **-0.43** | armed |
+| armed_margin_3sigma | mean less 3 sigma of that margin, 30 samples (mV) | above 0 | 1.86 | 2.41 | 0.63 | armed |
+| reset_pedestal | step of CAP at reset release (mV) | -2 to 2 | -1.18 | -1.18 | -0.92 | armed |
+| arming_delay | from 11 probe frames (ns) | 0.2 to 0.6 | 0.325 | 0.575 | 0.225 | history |
+| long_wait | code change after a dark wait past the armed timeout | 0 | 0 | 0 | 0 | history |
+| rest_history | stretched time of the first frame after the start and after the armed timeout against a later one (ps) | at most 60 | 30.4 | 25.8 | **88.9** | history |
+| powerup_settle | bias settled after 10 ns, 1 us and 100 us supply ramps (us) | at most 20 | 10.67 | 10.74 | 10.55 | powerup |
+| powerup_comparator | comparator high at the end of each ramp | 1 | 1 | 1 | 1 | powerup |
+
+Figures in bold miss their row and stand in `signoff/pending`. The armed margin keeps CAP
+above the trip in 89 of 90 samples; one sample at ff_hot rests 0.43 mV below its trip, so
+its comparator starts low.
+
+### The drawn core
+
+The core measures 142.75 by 114.58 um (16,357 um2). The NMOS units of the IREF line share one
+common-centroid array with a ring of dummies and the sink unit near its centre, the PMOS
+source and reference are interleaved in four rows of 7.5 um fingers, and the source cascode
+and both steering switches abut beside the capacitor. Magic's extraction puts 0.95 fF of
+wiring on SRCOUT and 18 fF on CAP, of which 12 fF is to VSSA and may count part of the MIM's
+edge twice. DRC (KLayout and Magic) and LVS are clean in `signoff run signoff/ds_core.toml`
+of the same `.ci/run`, which also catches both planted faults: a fifteenth feed unit in the
+schematic and the layout (row `core_stretch_factor`) and a cascode gate on the wrong bias
+line in the layout (LVS).
+
+![Layout of ds_core](doc/ds_core_layout.png)
+
+The picture is drawn by `python3 doc/plot_layout.py` from `build/layout/ds_core.gds`.
+
+### Crossed corners
+
+Each block's shortest bench was run once outside CI with `signoff sim` at the crossings that
+the specification's ranges allow, on the final sources: ss at 1.62 V and 85 C, ss at 1.98 V
+and -20 C, ff at 1.62 V and -20 C, and ff at 1.98 V and -20 C (the digital supply follows the
+analog one). `signoff sim` can't set the resistors and capacitors against the transistors
+(they belong to a corner), so that crossing was not run.
+
+| crossing | k | INL (% of span) | timeout margin (ns) | arming delay (ns) | source headroom (mV) |
+|---|---|---|---|---|---|
+| ss, 1.62 V, 85 C | 14.115 | 0.84 | -0.35 | 0.544 | 74.0 |
+| ss, 1.98 V, -20 C | 14.263 | 0.36 | 3.26 | 0.346 | 85 |
+| ff, 1.62 V, -20 C | 13.924 | 0.65 | 7.44 | 0.329 | 78.0 |
+| ff, 1.98 V, -20 C | 14.020 | 0.51 | 6.47 | 0.230 | 86 |
+
+k, INL, the timeout margin and the arming delay come from the `stretch` and `timeout` benches
+on the extracted core with the 12 mV preset, before the comparator's well followers got three
+current units each (that change added 0.8 ns of timeout margin at tt and 0.7 ns at ss_cold,
+and the CI run above finds 0.50 ns at ss, 1.62 V, 85 C). The headroom comes from the
+`headroom` bench on the schematic, at 1.62 V through the rows of the project's own
+configuration in the CI run and at 1.98 V from scratch runs of the same bench. The `history` bench at the
+crossings, run on the first comparator, found arming delays of 0.225 to 0.325 ns where it
+could measure them, and at ss, 1.62 V, 85 C three probes near the top of the range
+overflowed. Two crossings miss a figure: the timeout margin at ss, 1.62 V, 85 C, kept as the
+row `timeout_margin_slow_hot`, and the timeout margin at ss, 1.98 V, -20 C (3.26 ns against
+4 ns), which has no row yet and stands in `signoff/pending`. The INL at ss, 1.62 V, 85 C is
+kept as the row `stretch_inl_slow_hot`.
 
 ## Known limits
 
-The comparator misses two of its design targets on the schematic. Its delay is 3.9 ns at tt
-and 5.0 ns at ss_cold against 3 ns, and its 3-sigma offset is about 15 mV against 10 mV. The
-delay is constant within 27 ps over the peak levels, so it adds only to the constant code
-offset, but it takes margin from the 21-clock timeout. At ss_cold the top of the range
-converts to code 18, the last code before overflow, with about 2 ns of stretched time to
-spare. The low-Vt PMOS pair that
-the headroom at ss_cold requires matches half as well as a standard one and adds about 85 fF
-to CAP. The PMOS source and its reference are low-Vt devices too, so the matched devices
-take about 2030 um2 instead of 1430 um2. `doc/failures.rst` keeps the details.
+The comparator is slower than its budget. Its delay is 4.0 to 5.4 ns on the discharge ramp
+over the corners and crossings against 3 ns, so the margin to the 21-clock timeout at the top
+of the range is under one clock at ss_cold, and at ss, 1.62 V and 85 C the top of the range
+overflows. The input pair sits in wells driven by followers of its own gates, which cut its
+load on CAP from about 85 fF to 16 to 27 fF, and the preset is 12 mV rather than 20 mV. Both
+buy back preset time, but not enough. Those rows stand in `signoff/pending` with three
+recorded attempts in `doc/failures.rst`. The comparator draws 47 to 52 uA against a 40 uA
+target, because its well followers need three units each to recover within the two reset
+clocks, and its 3-sigma offset at ff_hot is about 10 mV against 9 mV. At ff_hot the input
+well still settles after the reset opens, so the first frame after the armed timeout reads
+89 ps of stretched time away from a later one, against 60 ps, and with the 12 mV preset one
+of 30 mismatch samples at ff_hot rests below its trip.
+
+The PMOS source and reference are low-Vt devices of 120/8, so the matched devices take about
+2400 um2 instead of 1430 um2, and a 3 um finger beside the source mirror centres k on 14,
+because the source's switched node takes 2.5 % off the ratio.
+
+The sign-off runs longer than the 30 minutes that CI aims at (about 60 minutes on 8 cores,
+of which 55 are the benches of `signoff/demi_stretch.toml`), because the 30 mismatch samples
+of the `stretch` bench run on the extracted core and the `timeout` bench measures the arming
+delay in each of its 30 samples. The `timeout` bench searches the arming delay to within 9 ps
+of the stop flop's boundary, where the flop resolves slowly, so a sample that lands there
+would give no figure; none did in the last run.
 
 ## Set-up and use
 
 You need the tools of this machine's image on the PATH: ngspice 45 with its code models and
-`ivlng.vpi`, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's
-sign-off command. `signoff` judges every bench against the locked limits in
-`signoff/demi_stretch.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is
+`ivlng.vpi`, Icarus Verilog, Magic, Netgen, KLayout with its Python module under
+`$PYTHON_EXE`, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off
+command. `signoff` judges every bench against the locked limits in
+`signoff/demi_stretch.limits.toml` and `signoff/ds_core.limits.toml`, and the drawn core
+against the kit's DRC and LVS. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 Two commands do all the set-up. The first runs the main job, a conversion sweep of the whole
@@ -82,22 +175,24 @@ converter at the typical corner, which prints its codes:
 
     make convert
 
-The second installs the Python packages, builds the logic, runs the unit tests and then the
-whole sign-off:
+It takes about 5 to 8 minutes on one core. The second installs the Python packages, builds
+the logic and the core layout, runs the unit tests and then the whole sign-off of both
+configurations:
 
     make test
 
-The sign-off takes about 10 minutes on 8 cores. While you work on one bench, run it at one
-corner with `signoff sim signoff/demi_stretch.toml BENCH --corner tt`.
+The sign-off takes about 60 minutes on 8 cores. While you work on one bench, run it
+at one corner with `signoff sim signoff/demi_stretch.toml BENCH --corner tt`.
 
 ## Layout of the project
 
 | folder | content |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and `demi_stretch.spice`, the whole converter |
+| `layout/` | `ds_core.py`, which draws the core into `build/layout/ds_core.gds` (`make layout`) |
 | `rtl/` | `ds_control.sv`, the frame sequencer and counter, and its d_cosim wrapper |
 | `benches/` | ngspice decks of the benches; `*_photons.inc` are generated by `python3 -m dsmeas.schedule` |
 | `dsmeas/` | measurements that turn bench output into figures |
-| `tests/` | unit tests of the measurements, with their inputs in `tests/cases/` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design failures |
+| `tests/` | unit tests of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | the two sign-off configurations (`demi_stretch.toml` of kind models, `ds_core.toml` of kind analog), the locked limits and the pending list |
+| `doc/` | design review, design failures, and the scripts of the plots |
