@@ -41,11 +41,15 @@ def run_folder():
     return Path(folder)
 
 
-def read_rows(path, columns, count):
+def read_text(path):
     try:
-        text = path.read_text()
+        return path.read_text()
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error.strerror}") from error
+
+
+def read_rows(path, columns, count):
+    text = read_text(path)
     rows = []
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
@@ -80,10 +84,7 @@ def stretch(folder):
 
 def read_named(path, names):
     values = {}
-    try:
-        lines = path.read_text().split("\n")
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}") from error
+    lines = read_text(path).split("\n")
     for line in filter(None, (line.strip() for line in lines)):
         fields = line.split()
         if len(fields) != 2 or fields[0] not in names:
@@ -215,11 +216,7 @@ def power(folder):
 
 def headroom(folder):
     check_log_file(folder / "run.log", marker="No. of Data Rows")
-    try:
-        text = (folder / "headroom.dat").read_text()
-    except OSError as error:
-        raise MeasurementError(f"cannot read headroom.dat: {error.strerror}") from error
-    margins = read_margins(text)
+    margins = read_margins(read_text(folder / "headroom.dat"))
     print("headroom: Vsd - Vdsat of the source stack with CAP at its top level (schematic)")
     for name, value in margins.items():
         print(f"{name}_mv = {value:.1f}")
