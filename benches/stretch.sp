@@ -49,7 +49,10 @@ while index < count
   let tstop = 5e-9 + 15 * interval + 20.013e-9
   alterparam tint = $&interval
   reset
-  tran 20p $&tstop
+  * Tighten reltol rather than the step, after the reset, which restores the default. 100 ps
+  * steps at reltol 1e-4 land within 5 ps of 10 ps steps, in a third of the time of 20 ps steps.
+  option reltol=1e-4
+  tran 100p $&tstop
   meas tran gate_on when v(src_cap_b)=0.9 fall=1
   meas tran gate_off when v(src_cap_b)=0.9 rise=1
   meas tran trip when v(comp)=0.9 fall=1

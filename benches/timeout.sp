@@ -59,16 +59,20 @@ let half = v(vddd) / 2
 set half_supply = "$&half"
 
 * find the arming delay: the shortest photon lead on the 6.05 ns clock edge that still stops there
+* Six halvings of 0.1 to 0.9 ns leave 12.5 ps. The stop flop settles by 7.1 ns at the slowest
+* corner, so each trial ends at 7.5 ns.
 setplot const
-let caught = 1.2e-9
-let missed = 0.05e-9
+let search_low = 0.1e-9
+let search_high = 0.9e-9
+let caught = search_high
+let missed = search_low
 let step = 0
-while step < 7
+while step < 6
   let lead = (caught + missed) / 2
   let photon_start = 6.0e-9 - lead
   alterparam tphoton = $&photon_start
   reset
-  tran 20p 9.013n
+  tran 20p 7.513n
   if v(stopped)[length(v(stopped)) - 1] > $half_supply
     let caught = lead
   else
@@ -76,15 +80,22 @@ while step < 7
   end
   let step = step + 1
 end
-echo "arming_delay $&caught" > timeout.dat
+echo "search_low $&search_low" > timeout.dat
+echo "search_high $&search_high" >> timeout.dat
+echo "arming_missed $&missed" >> timeout.dat
+echo "arming_delay $&caught" >> timeout.dat
 
 * convert the top of the range, 4 ns plus that delay
+* At the top of the range the stop flop's input settles about 2 ns before its edge, so the
+* window photon leads by 2 ns more than the arming delay. A photon on the boundary found above
+* would leave the flop metastable and the clock-to-stop delay slow.
 let interval = 4e-9 + caught
-let photon_start = 6.0e-9 - caught
+let photon_start = 6.0e-9 - caught - 2e-9
 alterparam tint = $&interval
 alterparam tphoton = $&photon_start
 reset
-tran 20p 90.013n
+option reltol=1e-4
+tran 100p 90.013n
 let half = v(vddd)[0] / 2
 meas tran clock_edge when v(clk)=$&half rise=2
 meas tran window_stop when v(window_discharge)=$&half rise=1

@@ -290,5 +290,21 @@ Last step too small
 Print step as step limit
    ngspice limits the internal step to the print step, so ``tran 5p`` made the ``stretch``
    bench take 4 minutes a run and ``tran 20p`` made the convert bench run for over 10 minutes.
-   The ``stretch`` bench uses 20 ps, whose k and INL agree with 5 ps within 0.005 and 0.01 %
-   of span. The converter benches use 200 ps and KLU.
+   The ``stretch`` bench then used 20 ps, whose k and INL agreed with 5 ps within 0.005 and
+   0.01 % of span (next entry for its present setting). The converter benches use 200 ps and
+   KLU.
+
+Stretch bench too slow on the extracted core
+   With 20 ps steps a run of the ``stretch`` bench took about 5 minutes on the extracted core,
+   and its 34 runs took most of CI's time. Longer steps at the default reltol scattered the
+   stretched times by up to 60 ps. At 100 ps with reltol 1e-4 the 21 stretched times agree
+   with 10 ps steps at reltol 1e-4 within 4.4 ps (scratch run at tt), and a run takes about
+   70 s. The option is set after each ``reset``, because ``reset`` restores the default: the
+   first try set it before the loop, and its results matched those of the default reltol.
+
+Metastable stop flop in the timeout bench
+   The ``timeout`` bench took its clock-to-stop delay from a photon on the boundary that its
+   search had just found, where the stop flop resolves slowly (0.965 ns against 0.844 ns at
+   ss, 1.62 V, 85 C). At the top of the range the flop's input settles about 2 ns before its
+   edge, so the window photon now leads by 2 ns more than the arming delay. The search also
+   fails when it never catches or never misses a photon within its range.

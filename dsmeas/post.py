@@ -20,7 +20,7 @@ from dsmeas.jitter import BOLTZMANN, combine_rms, integrated_rms, window_charge_
 from dsmeas.oplog import check_log_file
 from dsmeas.powerup import BIAS_LINES, RAMPS_S, final_high, latest_settle, named_columns
 from dsmeas.schedule import CLOCK_PERIOD_S, POWER_PITCH, convert_frames, history_frames, power_frames
-from dsmeas.timeout import timeout_margin
+from dsmeas.timeout import arming_search, timeout_margin
 from dsmeas.wave import read_table
 
 FULL_SCALE_S = 4.3e-9
@@ -225,8 +225,10 @@ def headroom(folder):
 
 def timeout(folder):
     check_log_file(folder / "run.log")
-    names = ("arming_delay", "clock_edge", "window_stop", "stop_command", "trip", "cap_peak")
+    names = ("search_low", "search_high", "arming_missed", "arming_delay", "clock_edge", "window_stop",
+             "stop_command", "trip", "cap_peak")
     values = read_named(folder / "timeout.dat", names)
+    arming_search(values["search_low"], values["search_high"], values["arming_missed"], values["arming_delay"])
     margin, stretched, clock_to_stop = timeout_margin(
         values["clock_edge"], values["window_stop"], values["stop_command"], values["trip"])
     print("timeout: 4 ns plus the arming delay against the last clock that can end the count")

@@ -3,7 +3,7 @@
 import pytest
 
 from dsmeas import MeasurementError
-from dsmeas.timeout import timeout_margin
+from dsmeas.timeout import arming_search, timeout_margin
 
 
 def test_known_answer():
@@ -33,3 +33,18 @@ def test_overrun_gives_negative_margin():
 def test_swapped_or_impossible_edges_fail(args):
     with pytest.raises(MeasurementError):
         timeout_margin(*args)
+
+
+def test_search_returns_the_caught_lead():
+    assert arming_search(0.1e-9, 0.9e-9, 0.5625e-9, 0.575e-9) == pytest.approx(0.575e-9)
+
+
+@pytest.mark.parametrize("args", [
+    (0.1e-9, 0.9e-9, 0.8875e-9, 0.9e-9),    # never caught: the delay is above the range
+    (0.1e-9, 0.9e-9, 0.1e-9, 0.1125e-9),    # always caught: the delay is below the range
+    (0.1e-9, 0.9e-9, 0.575e-9, 0.5625e-9),  # caught and missed swapped
+    (0.9e-9, 0.1e-9, 0.5625e-9, 0.575e-9),  # bounds swapped
+])
+def test_search_outside_its_bounds_fails(args):
+    with pytest.raises(MeasurementError):
+        arming_search(*args)
