@@ -150,10 +150,49 @@ Well recovery after a conversion
    target. The 3-sigma offset at ff_hot is 9.3 to 10.8 mV over two sets of 30 samples, over
    its 9 mV target.
 
-Timeout margin at ss_cold
+First stage too slow at high temperature
+   At ss, 1.62 V and 85 C the comparator took about 4.9 ns, 2 ns of it in the first stage,
+   whose cascode node carries the pair's drain junction and whose 42 kOhm loads settled on
+   6 uA a side. Five tail units with 28 kOhm loads, a 2/0.8 mirror and a third unit in the
+   second stage bring the delay to 3.2 to 3.9 ns over the corners (scratch decks with an
+   ideal ramp on the extracted core). The comparator then draws 62 uA at tt, over its 40 uA
+   target, and adds 18 to 31 fF to CAP instead of 15 to 26 fF.
+
+Short intervals tripping early with longer loads
+   With five tail units and 34 kOhm loads, the whole tail on one side during the charge phase
+   drove that load far up, and intervals under 1 ns tripped 0.16 ns sooner than 4.3 ns ones at
+   ff_hot. With 28 kOhm the delay spread over the sweep is under 40 ps at tt, ss_cold and
+   ff_hot and 61 ps at ss, 1.62 V, 85 C.
+
+Threshold still settling after start
+   With the larger tail the first reset after start kicked THRESHOLD through the reference
+   gate, and the divider's 13 ns time constant held the first frame 0.2 mV low (``history``
+   bench, 65.8 ps at tt). Divider units of half the length (2 uA from VREF, 7 ns) give
+   13.9 ps at tt and 11.9 ps at ff_hot.
+
+Reference follower on one device
+   One 8/2 device in place of two 4/2 units gave the reference follower another current and
+   moved the trip about 1 mV below THRESHOLD at every corner. The half-width reference follower
+   keeps two separate units, and a quarter-width one added 0.9 mV sigma through the body
+   effect at ff_hot, against 0.7 mV for the half-width one.
+
+Sharpening stage near triode
+   With the 2/0.8 mirror, 1/1 PMOS loads left SHARP_REF at 0.21 V at ss_cold, at the edge of
+   triode for its NMOS copy. 2/0.5 loads give 0.39 V. Biasing that load from a VCMP_P unit
+   without the SHARP_REF branch kicked VCMP_P when SHARP left the rail, which doubled the
+   apparent capacitance on CAP to about 50 fF, so the branch stays.
+
+Rejected speed-ups
+   Second-stage pairs of 8/0.35 or smaller reached 2 to 3 ns at ss, 1.62 V, 85 C but raised
+   the offset sigma at ff_hot to 4.5 to 9 mV over 13 size sets. An NMOS second stage has no
+   room, because the wide low-Vt pair leaves its tail at 0.68 V at ff_hot, and a longer pair
+   that lifts the tail put 70 to 86 fF on CAP. Speed-up capacitors of 3 to 5 fF and a skewed
+   first inverter each added 0.1 to 0.6 ns at ss, 1.62 V, 85 C.
+
+Timeout margin
    The ``timeout`` bench converts 4 ns plus the measured arming delay and asks for 4 ns
    between the comparator's fall and the last clock whose sample can still end the count
-   (19 clocks after the stop). Three designs were measured on the extracted core:
+   (19 clocks after the stop). These designs were measured on the extracted core:
 
    - First-cut comparator, 20 mV preset, the 0.6 ns bound in place of the measured delay:
      3.09 ns at tt.
@@ -161,21 +200,28 @@ Timeout margin at ss_cold
      ff_hot and -2.12 ns at ss, 1.62 V, 85 C.
    - Preset lowered to 12 mV: 4.70 ns at tt, 2.75 ns at ss_cold and -0.35 ns at ss, 1.62 V,
      85 C, where the top of the range overflows.
+   - Three 4 uA units on each well follower: 5.49 ns at tt, 3.45 ns at ss_cold, 5.27 ns at
+     ff_hot and 0.50 ns at ss, 1.62 V, 85 C (CI run).
+   - Faster comparator (entries above): 4.48 ns at ss_cold, 4.83 ns at ss, 1.98 V, -20 C and
+     1.65 ns at ss, 1.62 V, 85 C (``signoff sim`` at ss_cold), 6.43 ns at tt and 6.35 ns at
+     ff_hot.
 
-   At ss_cold the stretched time at 4.56 ns is 72.2 ns, of which 8 ns are preset, comparator
-   delay and driver delays, and the window adds 1.0 ns from the clock edge to the stop. The
-   preset cannot fall much further, because the armed margin is 0.6 mV above 3 sigma at ff_hot
-   already (``armed`` bench). With three 4 uA units on each well follower (next entry) the CI
-   run gives 5.49 ns at tt, 3.45 ns at ss_cold, 5.27 ns at ff_hot and 0.50 ns at ss, 1.62 V,
-   85 C. The rows stay open in ``signoff/pending``. A faster comparator, or a synchroniser
-   that decides on the sample one clock later, would close them.
+   At ss, 1.62 V and 85 C the comparator still takes 3.9 ns and the 12 mV preset takes
+   3.7 ns of discharge, so about 2.4 ns are missing there. A smaller conversion capacitor was
+   tried as well. An 8.1 um square MIM in place of 9.07 um adds about 1.0 ns at every slow
+   corner, but the larger CAP swing takes 0.8 % off k and adds 0.1 % of span to the INL
+   (0.53 % at tt, 0.70 % at ss, 1.62 V, 85 C, extracted core), and a 7.6 um one lifts CAP to
+   0.994 V at ff_hot. Neither closes the row, so the capacitor stays at 9.07 um. The row
+   ``timeout_margin_slow_hot`` stays open in ``signoff/pending``. A synchroniser that decides
+   on the sample one clock later would close it, at the cost of its metastability margin.
 
 Armed margin with the lower preset
    With the 20 mV preset and the first comparator the least armed margin was 6.8 mV over 30
    samples at tt (offset sigma 5.1 mV). With the redesigned comparator and the 12 mV preset it
    was 3.3 mV over 30 samples at each corner. With three units per well follower one of the
-   30 samples at ff_hot rests 0.43 mV below its trip, although the mean less 3 sigma stays at
-   0.63 mV. The row ``armed_margin`` stays open in ``signoff/pending``.
+   30 samples at ff_hot rested 0.43 mV below its trip, although the mean less 3 sigma stayed
+   at 0.63 mV. With the faster comparator the least margin at ff_hot is 3.3 mV and the mean
+   less 3 sigma 2.0 mV, with a sigma of 3.0 mV (``armed`` bench, 30 samples).
 
 Rest level after a conversion
    With the two-clock reset and the first comparator the rest level still depended on the
@@ -184,9 +230,9 @@ Rest level after a conversion
    redesigned comparator gave 303 ps at tt (the frame after the armed timeout rested 1.37 mV
    lower than a later one), 10 pF on VCMP_P gave 297 ps, a third reset clock (a scratch
    sequencer with a 26-clock frame, not kept) gave 104 ps, and three units per follower gave
-   30 ps (``history`` bench at tt, extracted core). In the CI run the last design gives
-   30.4 ps at tt, 25.8 ps at ss_cold and 88.9 ps at ff_hot, where the input well still
-   settles after the reset opens. The row ``rest_history`` stays open in ``signoff/pending``.
+   30 ps (``history`` bench at tt, extracted core). That design gave 88.9 ps at ff_hot in CI,
+   where the input well still settled after the reset opened. Four units on the input
+   follower and the faster divider give 8 to 14 ps at every corner.
 
 Layout of the core
 ------------------
