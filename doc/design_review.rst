@@ -57,8 +57,9 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
      - With the threshold at the reset level, the comparator can sit mid-rail during reset,
        short intervals are clipped, and the return delay depends on the peak level.
      - blocks
-     - The threshold is 20 mV below VREF, made by a kit poly resistor with an IREF-derived
-       current, so the comparator is high from reset to return.
+     - The threshold sits 12 mV below VREF, from a divider of like poly units across VREF,
+       so the comparator is high from reset to return (first planned as 20 mV from a poly
+       resistor carrying an IREF-derived current; ``failures.rst`` tells why it changed).
      - ``stretch`` bench INL from 0.3 ns, with 30 mismatch samples at tt.
    * - R7
      - The arming delay nearly doubles at ss_cold, so a 0.55 ns interval stops one clock late.
@@ -84,8 +85,8 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
        interval.
      - costs margin
      - The delay is budgeted at 3 ns, constant within 0.1 ns, with up to 40 uA.
-     - ``stretch`` bench INL. The comparator misses the 3 ns target at tt and ss_cold (see
-       ``failures.rst``).
+     - ``stretch`` bench INL. The comparator takes 3.2 to 3.9 ns and draws 62 uA at tt, so
+       it misses both the 3 ns and the 40 uA targets (see ``failures.rst``).
    * - R11
      - The matched devices need about 1430 um2, not 1000 um2.
      - cosmetic
@@ -163,19 +164,20 @@ best figure.
        the last clock whose sample can end the count, and about 6 % of dice flag overflow at
        the top of the range.
      - yield
-     - A new comparator with a third of the input capacitance, and a preset of 12 mV in place
-       of 20 mV. The margin at ss_cold is still under one clock (``signoff/pending``).
+     - A new comparator with a third of the input capacitance, a preset of 12 mV in place of
+       20 mV, and a larger tail with lighter loads. The margin is met at the locked corners
+       and at ss, 1.98 V, -20 C, and missed at ss, 1.62 V, 85 C (``signoff/pending``).
      - ``timeout`` bench, which measures the arming delay d and converts 4 ns + d: rows
-       ``timeout_margin`` (4 ns at every corner) and ``timeout_margin_samples`` (30 samples at
-       ss_cold, each above 0).
+       ``timeout_margin`` (4 ns at every corner), ``timeout_margin_samples`` (30 samples at
+       ss_cold, each above 0), ``timeout_margin_slow_hot`` and
+       ``timeout_margin_slow_high_supply``.
    * - R15
      - The reset pedestal (5 to 8 mV) and a 6 mV trip shift at ff_hot leave CAP only 4.7 mV
        above the trip while armed, and 5 of 30 samples start low or undecided.
      - yield
      - Half-width dummy switches on the opposite phase cancel the pedestal. The new
-       comparator trips within 0.4 mV of its threshold at every corner. With the preset
-       lowered to 12 mV for R14, one of 30 samples at ff_hot rests 0.43 mV below its trip
-       (``signoff/pending``).
+       comparator trips within 0.4 mV of its threshold at every corner, and its preset is
+       12 mV.
      - ``armed`` bench: rows ``armed_margin`` (every one of 30 samples at each corner),
        ``armed_margin_3sigma`` (mean less 3 sigma above 0) and ``reset_pedestal`` (2 mV).
    * - R16
@@ -200,7 +202,7 @@ best figure.
      - fails a code
      - ``reset_cap`` is asserted while ``rst_n`` is low, and each reset lasts two clocks, the
        first overlapping the done step, so the frame stays at 25 clocks. The comparator's
-       well followers carry three units so that its input well settles within the reset. The
-       row is met at tt and ss_cold and missed at ff_hot (``signoff/pending``).
+       input well follower carries four units so that the well settles within the reset, and
+       its threshold divider settles in about 7 ns.
      - ``history`` bench row ``rest_history`` (60 ps of stretched time at every corner);
        ``tests/test_control.py`` checks the two-clock reset and the 25-clock frame.

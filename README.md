@@ -32,27 +32,27 @@ every bench that holds it simulates its extracted netlist (Magic, capacitance on
 comparator, the window and the drivers are still schematics with estimated wire loads, and
 the `headroom` bench holds the schematic bias and source so that it can read each device's
 Vdsat. Every figure below comes from `.ci/run` (`make test`, which runs `signoff run` on
-`signoff/demi_stretch.toml` and `signoff/ds_core.toml`) on the committed sources, on 8 cores,
-from the bench named in the last column. The corners are tt (1.8 V, 25 C), ss_cold (1.62 V,
+`signoff/demi_stretch.toml` and `signoff/ds_core.toml`) on commit 15abe62, on 8 cores, from
+the bench named in the last column. That run took 20 minutes. The corners are tt (1.8 V, 25 C), ss_cold (1.62 V,
 -20 C) and ff_hot (1.98 V, 85 C).
 
 | figure | limit | tt | ss_cold | ff_hot | view | bench |
 |---|---|---|---|---|---|---|
-| stretch factor k | 13.58 to 14.42 | 13.992 | 14.137 | 13.892 | extracted core | stretch |
-| stretched-time INL (% of span) | 1.0 | 0.41 | 0.37 | 0.36 | extracted core | stretch |
-| mismatch sigma/mean of k, 30 samples | 0.01 | 0.0065 | | | extracted core | stretch |
-| code error of 16 intervals (LSB) | 1.0 at tt, 1.5 | 0.458 | 0.458 | 0.458 | extracted core | convert |
+| stretch factor k | 13.58 to 14.42 | 14.012 | 14.159 | 13.906 | extracted core | stretch |
+| stretched-time INL (% of span) | 1.0 | 0.42 | 0.26 | 0.38 | extracted core | stretch |
+| mismatch sigma/mean of k, 30 samples | 0.01 | 0.0066 | | | extracted core | stretch |
+| code error of 16 intervals (LSB) | 1.0 at tt, 1.5 | 0.492 | 0.508 | 0.492 | extracted core | convert |
 | 16 codes monotonic | 1 | 1 | 1 | 1 | extracted core | convert |
-| constant code offset before trim (LSB) | reported | 1.92 | 1.47 | 2.37 | extracted core | convert |
-| analog power at 10 MS/s, full scale (uW) | 250 | 163.7 | | | extracted core | power |
-| input-referred jitter, estimate from .noise (ps rms) | 15 (stretch) | 9.78 | 9.30 | 10.40 | extracted core | jitter |
+| constant code offset before trim (LSB) | reported | 1.60 | 1.23 | 1.97 | extracted core | convert |
+| analog power at 10 MS/s, full scale (uW) | 250 | 189.7 | | | extracted core | power |
+| input-referred jitter, estimate from .noise (ps rms) | 15 (stretch) | 9.80 | 9.29 | 10.45 | extracted core | jitter |
 | stretch factor of the core alone | 13.58 to 14.42 | 14.108 | 14.232 | 13.999 | extracted core | core |
 
-The 16 intervals run from 0.65 to 4.15 ns. At tt they give the codes 4 5 6 7 7 8 9 10 11 12
-12 13 14 15 16 16. The constant code offset is not trimmed. Over the 30 mismatch samples of
+The 16 intervals run from 0.65 to 4.15 ns. At tt they give the codes 4 5 6 6 7 8 9 10 10 11
+12 13 14 14 15 16. The constant code offset is not trimmed. Over the 30 mismatch samples of
 the `stretch` bench at tt the intercept of stretched against input time, which carries the
-preset, the delays and the comparator offset, has a mean of 9.41 ns and a sigma of 0.76 ns,
-so the code offset before trim varies by 0.19 LSB (sigma) around the 1.92 LSB that the
+preset, the delays and the comparator offset, has a mean of 8.42 ns and a sigma of 0.72 ns,
+so the code offset before trim varies by 0.18 LSB (sigma) around the 1.60 LSB that the
 `convert` bench finds at tt. The jitter is an estimate from `.noise` analyses of the source,
 the sink, the comparator and the reset switch, because ngspice has no periodic noise analysis
 and its devices are silent in a transient.
@@ -72,23 +72,23 @@ of the supply and temperature ranges that the locked corners miss.
 |---|---|---|---|---|---|---|
 | source_headroom | smallest Vsd - Vdsat of the source stack, CAP at 1.0 V (mV, schematic) | at least 50 | 85.0 | 72.3 | 66.0 | headroom |
 | source_headroom_slow_hot, _fast_low | the same at ss 1.62 V 85 C and at ff 1.62 V -20 C (mV) | at least 50 | | 74.0 | 78.0 | headroom |
-| stretch_inl_slow_hot | stretched-time INL at ss 1.62 V 85 C (% of span) | 1.0 | | 0.62 | | stretch |
-| timeout_margin | comparator fall to the last deciding clock, 4 ns + d (ns) | at least 4 | 5.49 | **3.45** | 5.27 | timeout |
-| timeout_margin_samples | the same, least of 30 samples (ns) | above 0 | | 1.71 | | timeout |
-| timeout_margin_slow_hot | the same at ss 1.62 V 85 C (ns) | at least 4 | | **0.50** | | timeout |
-| cap_peak | highest CAP level at 4 ns + d (V) | at most 1.0 | 0.856 | 0.846 | 0.875 | timeout |
-| armed_margin | CAP at rest less the static trip, least of 30 samples (mV) | above 0 | 1.81 | 2.76 | **-0.43** | armed |
-| armed_margin_3sigma | mean less 3 sigma of that margin, 30 samples (mV) | above 0 | 1.86 | 2.41 | 0.63 | armed |
-| reset_pedestal | step of CAP at reset release (mV) | -2 to 2 | -1.18 | -1.18 | -0.92 | armed |
+| stretch_inl_slow_hot | stretched-time INL at ss 1.62 V 85 C (% of span) | 1.0 | | 0.58 | | stretch |
+| timeout_margin | comparator fall to the last deciding clock, 4 ns + d (ns) | at least 4 | 6.43 | 4.48 | 6.36 | timeout |
+| timeout_margin_samples | the same, least of 30 samples (ns) | above 0 | | 2.28 | | timeout |
+| timeout_margin_slow_hot | the same at ss 1.62 V 85 C (ns) | at least 4 | | **1.65** | | timeout |
+| timeout_margin_slow_high_supply | the same at ss 1.98 V -20 C (ns) | at least 4 | | 4.83 | | timeout |
+| cap_peak | highest CAP level at 4 ns + d (V) | at most 1.0 | 0.857 | 0.847 | 0.875 | timeout |
+| armed_margin | CAP at rest less the static trip, least of 30 samples (mV) | above 0 | 3.94 | 4.32 | 3.32 | armed |
+| armed_margin_3sigma | mean less 3 sigma of that margin, 30 samples (mV) | above 0 | 2.68 | 3.05 | 1.97 | armed |
+| reset_pedestal | step of CAP at reset release (mV) | -2 to 2 | -1.17 | -1.16 | -0.92 | armed |
 | arming_delay | from 11 probe frames (ns) | 0.2 to 0.6 | 0.325 | 0.575 | 0.225 | history |
 | long_wait | code change after a dark wait past the armed timeout | 0 | 0 | 0 | 0 | history |
-| rest_history | stretched time of the first frame after the start and after the armed timeout against a later one (ps) | at most 60 | 30.4 | 25.8 | **88.9** | history |
+| rest_history | stretched time of the first frame after the start and after the armed timeout against a later one (ps) | at most 60 | 13.9 | 8.4 | 11.9 | history |
 | powerup_settle | bias settled after 10 ns, 1 us and 100 us supply ramps (us) | at most 20 | 10.67 | 10.74 | 10.55 | powerup |
 | powerup_comparator | comparator high at the end of each ramp | 1 | 1 | 1 | 1 | powerup |
 
-Figures in bold miss their row and stand in `signoff/pending`. The armed margin keeps CAP
-above the trip in 89 of 90 samples; one sample at ff_hot rests 0.43 mV below its trip, so
-its comparator starts low.
+The figure in bold misses its row and stands in `signoff/pending`. The armed-margin sigma
+over 30 samples is 2.6 to 3.0 mV, which is mostly the comparator's offset.
 
 ### The drawn core
 
@@ -109,56 +109,55 @@ The picture is drawn by `python3 doc/plot_layout.py` from `build/layout/ds_core.
 ### Crossed corners
 
 Each block's shortest bench was run once outside CI with `signoff sim` at the crossings that
-the specification's ranges allow, on the final sources: ss at 1.62 V and 85 C, ss at 1.98 V
-and -20 C, ff at 1.62 V and -20 C, and ff at 1.98 V and -20 C (the digital supply follows the
-analog one). `signoff sim` can't set the resistors and capacitors against the transistors
-(they belong to a corner), so that crossing was not run.
+the specification's ranges allow, on the final sources (commit 15abe62): ss at 1.62 V and
+85 C, ss at 1.98 V and -20 C, ff at 1.62 V and -20 C, and ff at 1.98 V and -20 C (the digital
+supply follows the analog one). The first row's k, INL, timeout margin and headroom are the
+CI run's own rows. k and INL come from the `stretch` bench, the timeout margin
+and the arming delay from the `timeout` bench, the armed margin and the pedestal from the
+`armed` bench without mismatch, all on the extracted core, and the headroom from the
+`headroom` bench on the schematic.
 
-| crossing | k | INL (% of span) | timeout margin (ns) | arming delay (ns) | source headroom (mV) |
+| crossing | k | INL (% of span) | timeout margin (ns) | arming delay (ns) | armed margin (mV) | pedestal (mV) | source headroom (mV) |
+|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, 85 C | 14.051 | 0.58 | **1.65** | 0.550 | 10.79 | -0.98 | 74.0 |
+| ss, 1.98 V, -20 C | 14.243 | 0.27 | 4.83 | 0.350 | 10.93 | -1.09 | 86.4 |
+| ff, 1.62 V, -20 C | 13.863 | 0.48 | 9.19 | 0.325 | 10.38 | -1.43 | 78.0 |
+| ff, 1.98 V, -20 C | 13.961 | 0.42 | 8.14 | 0.225 | 11.12 | -1.01 | 85.8 |
+
+One crossing misses a figure: the timeout margin at ss, 1.62 V, 85 C, kept as the row
+`timeout_margin_slow_hot` in `signoff/pending`. The crossing at ss, 1.98 V, -20 C, where the
+margin was short with the earlier comparator, is kept as the row
+`timeout_margin_slow_high_supply`, and the INL at ss, 1.62 V, 85 C as `stretch_inl_slow_hot`.
+
+`signoff sim` can't set the resistors and capacitors against the transistors, because they
+belong to a corner. That crossing was run by hand instead: the deck of a `signoff sim` run
+folder, with its resistor and capacitor corner files swapped, rerun in ngspice and through
+the bench's own post-processing (scratch runs, not kept).
+
+| crossing | k | INL (% of span) | timeout margin (ns) | armed margin (mV) | pedestal (mV) |
 |---|---|---|---|---|---|
-| ss, 1.62 V, 85 C | 14.115 | 0.84 | -0.35 | 0.544 | 74.0 |
-| ss, 1.98 V, -20 C | 14.263 | 0.36 | 3.26 | 0.346 | 85 |
-| ff, 1.62 V, -20 C | 13.924 | 0.65 | 7.44 | 0.329 | 78.0 |
-| ff, 1.98 V, -20 C | 14.020 | 0.51 | 6.47 | 0.230 | 86 |
+| ss, 1.62 V, -20 C, low resistors and capacitors | 14.053 | 0.40 | 5.58 | 10.23 | -1.43 |
+| ss, 1.62 V, 85 C, low resistors and capacitors | 13.918 | 0.67 | 2.86 | | |
+| ff, 1.98 V, 85 C, high resistors and capacitors | 14.088 | 0.30 | 5.14 | 11.35 | -0.84 |
 
-k, INL, the timeout margin and the arming delay come from the `stretch` and `timeout` benches
-on the extracted core with the 12 mV preset, before the comparator's well followers got three
-current units each (that change added 0.8 ns of timeout margin at tt and 0.7 ns at ss_cold,
-and the CI run above finds 0.50 ns at ss, 1.62 V, 85 C). The headroom comes from the
-`headroom` bench on the schematic, at 1.62 V through the rows of the project's own
-configuration in the CI run and at 1.98 V from scratch runs of the same bench. The `history` bench at the
-crossings, run on the first comparator, found arming delays of 0.225 to 0.325 ns where it
-could measure them, and at ss, 1.62 V, 85 C three probes near the top of the range
-overflowed. Two crossings miss a figure: the timeout margin at ss, 1.62 V, 85 C, kept as the
-row `timeout_margin_slow_hot`, and the timeout margin at ss, 1.98 V, -20 C (3.26 ns against
-4 ns), which has no row yet and stands in `signoff/pending`. The INL at ss, 1.62 V, 85 C is
-kept as the row `stretch_inl_slow_hot`.
+k and INL in that table come from the comparator before its last change, which moves the
+intercept of the stretched time but not its slope. The fast passives raise CAP to 0.90 V at
+the top of the range at ss, under the 1.0 V of the `headroom` bench.
 
 ## Known limits
 
-The comparator is slower than its budget. Its delay is 4.0 to 5.4 ns on the discharge ramp
-over the corners and crossings against 3 ns, so the margin to the 21-clock timeout at the top
-of the range is under one clock at ss_cold, and at ss, 1.62 V and 85 C the top of the range
-overflows. The input pair sits in wells driven by followers of its own gates, which cut its
-load on CAP from about 85 fF to 16 to 27 fF, and the preset is 12 mV rather than 20 mV. Both
-buy back preset time, but not enough. Those rows stand in `signoff/pending` with three
-recorded attempts in `doc/failures.rst`. The comparator draws 47 to 52 uA against a 40 uA
-target, because its well followers need three units each to recover within the two reset
-clocks, and its 3-sigma offset at ff_hot is about 10 mV against 9 mV. At ff_hot the input
-well still settles after the reset opens, so the first frame after the armed timeout reads
-89 ps of stretched time away from a later one, against 60 ps, and with the 12 mV preset one
-of 30 mismatch samples at ff_hot rests below its trip.
+The comparator is slower than its budget. Its delay is 3.2 to 3.9 ns on the discharge ramp
+over the corners against 3 ns, and at ss, 1.62 V and 85 C that delay and the 12 mV preset
+leave 1.65 ns between the comparator's fall at the top of the range and the last clock that
+can end the count, against one clock (4 ns). A long interval there converts, but with less
+margin to overflow than the row asks. The row stands in `signoff/pending` with five recorded
+attempts in `doc/failures.rst`. To be fast enough elsewhere, the comparator draws 62 uA at
+tt against a 40 uA target, and it adds 18 to 31 fF to CAP. The analog power stays under its
+limit (see the results).
 
 The PMOS source and reference are low-Vt devices of 120/8, so the matched devices take about
 2400 um2 instead of 1430 um2, and a 3 um finger beside the source mirror centres k on 14,
 because the source's switched node takes 2.5 % off the ratio.
-
-The sign-off runs longer than the 30 minutes that CI aims at (about 60 minutes on 8 cores,
-of which 55 are the benches of `signoff/demi_stretch.toml`), because the 30 mismatch samples
-of the `stretch` bench run on the extracted core and the `timeout` bench measures the arming
-delay in each of its 30 samples. The `timeout` bench searches the arming delay to within 9 ps
-of the stop flop's boundary, where the flop resolves slowly, so a sample that lands there
-would give no figure; none did in the last run.
 
 ## Set-up and use
 
@@ -181,7 +180,7 @@ configurations:
 
     make test
 
-The sign-off takes about 60 minutes on 8 cores. While you work on one bench, run it
+The sign-off takes about 20 minutes on 8 cores. While you work on one bench, run it
 at one corner with `signoff sim signoff/demi_stretch.toml BENCH --corner tt`.
 
 ## Layout of the project
