@@ -137,12 +137,14 @@ the bench's own post-processing (scratch runs, not kept).
 | crossing | k | INL (% of span) | timeout margin (ns) | armed margin (mV) | pedestal (mV) |
 |---|---|---|---|---|---|
 | ss, 1.62 V, -20 C, low resistors and capacitors | 14.053 | 0.40 | 5.58 | 10.23 | -1.43 |
-| ss, 1.62 V, 85 C, low resistors and capacitors | 13.918 | 0.67 | 2.86 | | |
+| ss, 1.62 V, 85 C, low resistors and capacitors | 13.918 | 0.67 | **2.86** | | |
 | ff, 1.98 V, 85 C, high resistors and capacitors | 14.088 | 0.30 | 5.14 | 11.35 | -0.84 |
 
-k and INL in that table come from the comparator before its last change, which moves the
-intercept of the stretched time but not its slope. The fast passives raise CAP to 0.90 V at
-the top of the range at ss, under the 1.0 V of the `headroom` bench.
+The timeout margin misses at ss, 1.62 V, 85 C with low resistors and capacitors as well
+(2.86 ns against 4 ns), the same failure as the row `timeout_margin_slow_hot`, which holds the
+worse case with high ones. k and INL in that table come from the comparator before its last
+change, which moves the intercept of the stretched time but not its slope. The fast passives
+raise CAP to 0.90 V at the top of the range at ss, under the 1.0 V of the `headroom` bench.
 
 ## Known limits
 
