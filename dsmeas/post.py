@@ -228,11 +228,12 @@ def timeout(folder):
     names = ("search_low", "search_high", "arming_missed", "arming_delay", "clock_edge", "window_stop",
              "stop_command", "trip", "cap_peak")
     values = read_named(folder / "timeout.dat", names)
-    arming_search(values["search_low"], values["search_high"], values["arming_missed"], values["arming_delay"])
+    arming_delay = arming_search(values["search_low"], values["search_high"], values["arming_missed"],
+                                 values["arming_delay"])
     margin, stretched, clock_to_stop = timeout_margin(
         values["clock_edge"], values["window_stop"], values["stop_command"], values["trip"])
     print("timeout: 4 ns plus the arming delay against the last clock that can end the count")
-    print(f"arming_delay_ns = {values['arming_delay'] * 1e9:.3f}")
+    print(f"arming_delay_ns = {arming_delay * 1e9:.3f}")
     print(f"clock_to_stop_ns = {clock_to_stop * 1e9:.3f}")
     print(f"stretched_ns = {stretched * 1e9:.3f}")
     print(f"cap_peak_v = {values['cap_peak']:.4f}")
