@@ -32,8 +32,9 @@ every bench that holds it simulates its extracted netlist (Magic, capacitance on
 comparator, the window and the drivers are still schematics with estimated wire loads, and
 the `headroom` bench holds the schematic bias and source so that it can read each device's
 Vdsat. Every figure below comes from `.ci/run` (`make test`, which runs `signoff run` on
-`signoff/demi_stretch.toml` and `signoff/ds_core.toml`) on commit 15abe62, on 8 cores, from
-the bench named in the last column. That run took 20 minutes. The corners are tt (1.8 V, 25 C), ss_cold (1.62 V,
+`signoff/demi_stretch.toml` and `signoff/ds_core.toml`) on commit 9c960d0, on 8 cores, from
+the bench named in the last column. That run took 23 minutes, and a run on 15abe62, which
+has the same circuits and benches, gave the same figures in 20 minutes. The corners are tt (1.8 V, 25 C), ss_cold (1.62 V,
 -20 C) and ff_hot (1.98 V, 85 C).
 
 | figure | limit | tt | ss_cold | ff_hot | view | bench |
@@ -182,7 +183,7 @@ configurations:
 
     make test
 
-The sign-off takes about 20 minutes on 8 cores. While you work on one bench, run it
+The sign-off takes about 20 to 25 minutes on 8 cores. While you work on one bench, run it
 at one corner with `signoff sim signoff/demi_stretch.toml BENCH --corner tt`.
 
 ## Layout of the project
