@@ -1,0 +1,145 @@
+// Model parameters
+`timescale 1ns/1fs
+
+package ds_model_parameters;
+
+    // core, in amperes, siemens, farads and volts
+    real i_source;
+    real g_source;
+    real i_sink;
+    real g_sink;
+    real c_charge;
+    real c_discharge;
+    real v_ref;
+    real v_rest;
+
+    // comparator
+    real preset;
+    real offset;
+    real comp_fall_delay;
+    real comp_rise_delay;
+
+    // switch drivers and window, in seconds
+    real start_delay;
+    real stop_delay;
+    real arming_delay;
+    real photon_to_charge;
+    real clock_to_discharge;
+    real clock_to_stopped;
+    real jitter_rms;
+
+    localparam int COUNT = 19;
+    function automatic string name_of(int index);
+        case (index)
+            0 : return "i_source";
+            1 : return "g_source";
+            2 : return "i_sink";
+            3 : return "g_sink";
+            4 : return "c_charge";
+            5 : return "c_discharge";
+            6 : return "v_ref";
+            7 : return "v_rest";
+            8 : return "preset";
+            9 : return "offset";
+            10: return "comp_fall_delay";
+            11: return "comp_rise_delay";
+            12: return "start_delay";
+            13: return "stop_delay";
+            14: return "arming_delay";
+            15: return "photon_to_charge";
+            16: return "clock_to_discharge";
+            17: return "clock_to_stopped";
+            18: return "jitter_rms";
+            default: return "";
+        endcase
+    endfunction
+
+    bit loaded = 0;
+
+    function automatic int lookup(string name);
+        for (int index = 0; index < COUNT; index++)
+            if (name_of(index) == name)
+                return index;
+        return -1;
+    endfunction
+
+    // Read "name value" lines from the file named by +ds_params=FILE, once for all instances.
+    function automatic void load();
+        string path;
+        string name;
+        string line;
+        real value;
+        int file;
+        int fields;
+        int index;
+        bit seen [COUNT];
+        real values [COUNT];
+
+        if (loaded)
+            return;
+        if (!$value$plusargs("ds_params=%s", path))
+            $fatal(1, "ds_model: no parameter file, give +ds_params=FILE");
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "ds_model: cannot open parameter file %s", path);
+        foreach (seen[index])
+            seen[index] = 0;
+
+        while ($fgets(line, file)) begin
+            if (line.len() <= 1 || line.substr(0, 0) == "#")
+                continue;
+            fields = $sscanf(line, "%s %g", name, value);
+            if (fields != 2)
+                $fatal(1, "ds_model: cannot read parameter line: %s", line);
+            index = lookup(name);
+            if (index < 0)
+                $fatal(1, "ds_model: unknown parameter %s", name);
+            if (seen[index])
+                $fatal(1, "ds_model: parameter %s given twice", name);
+            seen[index] = 1;
+            values[index] = value;
+        end
+        $fclose(file);
+
+        foreach (seen[index])
+            if (!seen[index])
+                $fatal(1, "ds_model: parameter file %s lacks %s", path, name_of(index));
+
+        // copy into the named values
+        i_source = values[0];
+        g_source = values[1];
+        i_sink = values[2];
+        g_sink = values[3];
+        c_charge = values[4];
+        c_discharge = values[5];
+        v_ref = values[6];
+        v_rest = values[7];
+        preset = values[8];
+        offset = values[9];
+        comp_fall_delay = values[10];
+        comp_rise_delay = values[11];
+        start_delay = values[12];
+        stop_delay = values[13];
+        arming_delay = values[14];
+        photon_to_charge = values[15];
+        clock_to_discharge = values[16];
+        clock_to_stopped = values[17];
+        jitter_rms = values[18];
+        check();
+        loaded = 1;
+    endfunction
+
+    // Refuse values that no corner can give
+    function automatic void check();
+        if (i_source <= 0 || i_sink <= 0)
+            $fatal(1, "ds_model: the source and sink currents must be positive");
+        if (c_charge <= 0 || c_discharge <= 0)
+            $fatal(1, "ds_model: the capacitances must be positive");
+        if (comp_fall_delay < 0 || comp_rise_delay < 0 || start_delay < 0 || stop_delay < 0
+            || photon_to_charge < 0 || clock_to_discharge < 0 || clock_to_stopped < 0)
+            $fatal(1, "ds_model: a delay is negative");
+        if (arming_delay < 0 || jitter_rms < 0)
+            $fatal(1, "ds_model: the arming delay and the jitter must not be negative");
+    endfunction
+
+endpackage
