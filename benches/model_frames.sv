@@ -20,6 +20,7 @@ module model_frames;
     logic       overflow;
 
     string path;
+    bit    quiet;
     int    file;
     real   photon_times [$];
     real   time_ns;
@@ -56,6 +57,7 @@ module model_frames;
 
     // Read the photon times in ns, one a line, in rising order
     initial begin
+        quiet = $test$plusargs("quiet");
         if (!$value$plusargs("photons=%s", path))
             $fatal(1, "model_frames: no photon file, give +photons=FILE");
         file = $fopen(path, "r");
@@ -89,9 +91,11 @@ module model_frames;
             $display("code %.4f %0d %0d", $realtime, code, overflow);
 
     always @(posedge stopped)
-        $display("stop %.4f", $realtime);
+        if (!quiet)
+            $display("stop %.4f", $realtime);
 
     always @(negedge comp)
-        $display("trip %.4f", $realtime);
+        if (!quiet)
+            $display("trip %.4f", $realtime);
 
 endmodule

@@ -101,6 +101,11 @@ def read_named(path, names):
 
 def jitter(folder):
     check_log_file(folder / "run.log", analyses=4, marker="No. of Data Rows")
+    print(f"rms_ps = {jitter_estimate(folder) * 1e12:.3f}")
+
+
+def jitter_estimate(folder):
+    """Return the input-referred jitter in seconds rms from the noise tables in the folder."""
     kelvin = environment_float("SIGNOFF_TEMP") + 273.15
     values = read_named(folder / "currents.dat", ("source", "sink", "threshold"))
     source_a, sink_a = values["source"], values["sink"]
@@ -132,7 +137,7 @@ def jitter(folder):
     print(f"  comparator threshold {values['threshold'] * 1e3:.2f} mV below VREF, gain {gain:.0f}")
     for name, value in parts.items():
         print(f"{name}_ps = {value * 1e12:.3f}")
-    print(f"rms_ps = {combine_rms(parts.values()) * 1e12:.3f}")
+    return combine_rms(parts.values())
 
 
 def read_frames(folder, frames, level):

@@ -123,10 +123,10 @@ module ds_model_core (
 
     // Switch the source and the sink a driver delay after their commands
     always @(charge)
-        source_on <= #(start_delay / NS) charge;
+        source_on <= #((charge ? source_on_delay : source_off_delay) / NS) charge;
 
     always @(discharge)
-        sink_on <= #(stop_delay / NS) discharge;
+        sink_on <= #(sink_delay / NS) discharge;
 
     always @(source_on or sink_on)
         begin_piece(cap_voltage());

@@ -20,15 +20,16 @@ package ds_model_parameters;
     real comp_rise_delay;
 
     // switch drivers and window, in seconds
-    real start_delay;
-    real stop_delay;
+    real source_on_delay;
+    real source_off_delay;
+    real sink_delay;
     real arming_delay;
     real photon_to_charge;
     real clock_to_discharge;
     real clock_to_stopped;
     real jitter_rms;
 
-    localparam int COUNT = 19;
+    localparam int COUNT = 20;
     function automatic string name_of(int index);
         case (index)
             0 : return "i_source";
@@ -43,13 +44,14 @@ package ds_model_parameters;
             9 : return "offset";
             10: return "comp_fall_delay";
             11: return "comp_rise_delay";
-            12: return "start_delay";
-            13: return "stop_delay";
-            14: return "arming_delay";
-            15: return "photon_to_charge";
-            16: return "clock_to_discharge";
-            17: return "clock_to_stopped";
-            18: return "jitter_rms";
+            12: return "source_on_delay";
+            13: return "source_off_delay";
+            14: return "sink_delay";
+            15: return "arming_delay";
+            16: return "photon_to_charge";
+            17: return "clock_to_discharge";
+            18: return "clock_to_stopped";
+            19: return "jitter_rms";
             default: return "";
         endcase
     endfunction
@@ -118,13 +120,14 @@ package ds_model_parameters;
         offset = values[9];
         comp_fall_delay = values[10];
         comp_rise_delay = values[11];
-        start_delay = values[12];
-        stop_delay = values[13];
-        arming_delay = values[14];
-        photon_to_charge = values[15];
-        clock_to_discharge = values[16];
-        clock_to_stopped = values[17];
-        jitter_rms = values[18];
+        source_on_delay = values[12];
+        source_off_delay = values[13];
+        sink_delay = values[14];
+        arming_delay = values[15];
+        photon_to_charge = values[16];
+        clock_to_discharge = values[17];
+        clock_to_stopped = values[18];
+        jitter_rms = values[19];
         check();
         loaded = 1;
     endfunction
@@ -135,7 +138,8 @@ package ds_model_parameters;
             $fatal(1, "ds_model: the source and sink currents must be positive");
         if (c_charge <= 0 || c_discharge <= 0)
             $fatal(1, "ds_model: the capacitances must be positive");
-        if (comp_fall_delay < 0 || comp_rise_delay < 0 || start_delay < 0 || stop_delay < 0
+        if (comp_fall_delay < 0 || comp_rise_delay < 0 || source_on_delay < 0
+            || source_off_delay < 0 || sink_delay < 0
             || photon_to_charge < 0 || clock_to_discharge < 0 || clock_to_stopped < 0)
             $fatal(1, "ds_model: a delay is negative");
         if (arming_delay < 0 || jitter_rms < 0)

@@ -1,0 +1,88 @@
+# Block simulations of command benches
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from dsmeas import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+LISTED_CELLS = ("ds_core", "ds_comparator")
+
+# The kit's models need HSPICE compatibility, and each run keeps to one thread.
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set ngbehavior=hsa
+"""
+
+
+def signoff_paths():
+    """Return the run folder, the header and the cell netlist that signoff hands a command bench."""
+    paths = []
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = os.environ.get(name)
+        if not value:
+            raise MeasurementError(f"{name} is not set")
+        paths.append(Path(value))
+    for path in paths[1:]:
+        if not path.is_file():
+            raise MeasurementError(f"{path} does not exist")
+    return paths
+
+
+def compose(template, header, netlist, root=ROOT, cells=LISTED_CELLS):
+    """Return a deck with the listed cells taken from the netlist and the models from the header.
+
+    The title line stays first. Includes of the listed cells are dropped, and $ROOT and
+    $PDK_ROOT are written out, because ngspice expands neither.
+    """
+    lines = template.splitlines()
+    if not lines or lines[0].startswith((".", "*")) or not lines[0].strip():
+        raise MeasurementError("a deck must begin with a title line")
+    if not any(line.strip().lower() == ".end" for line in lines):
+        raise MeasurementError("the deck has no .end line")
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise MeasurementError("PDK_ROOT is not set")
+    dropped = {f".include $root/circuits/{cell}.spice" for cell in cells}
+    body = []
+    for line in lines[1:]:
+        if " ".join(line.split()).lower() in dropped:
+            continue
+        body.append(line.replace("$ROOT", str(root)).replace("$PDK_ROOT", pdk))
+    head = [lines[0], f".include {header}", f".include {netlist}"]
+    return "\n".join(head + body) + "\n"
+
+
+def run_deck(name, folder, header, netlist, timeout_s=1200):
+    """Run benches/NAME.sp in the folder and return its log text."""
+    template = ROOT / "benches" / f"{name}.sp"
+    try:
+        text = template.read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {template}: {error.strerror}") from error
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = folder / f"{name}.sp"
+    deck.write_text(compose(text, header, netlist))
+    log = folder / f"{name}.log"
+    print(f"spice: running {name}", flush=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired as error:
+        raise MeasurementError(f"{name} ran longer than {timeout_s} s") from error
+    except FileNotFoundError as error:
+        raise MeasurementError("ngspice is not on the PATH") from error
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasurementError(f"{name} failed with exit code {result.returncode}, see {log}")
+    output = result.stdout + result.stderr
+    for pattern in (r"^\s*error\b", r"could not find", r"unknown subckt", r"no such vector"):
+        match = re.search(pattern, output, re.IGNORECASE | re.MULTILINE)
+        if match:
+            line = output[output.rfind("\n", 0, match.start()) + 1:output.find("\n", match.end())]
+            raise MeasurementError(f"{name}: {line.strip()}")
+    return output
