@@ -6,7 +6,7 @@ RTL      := rtl/ds_control.sv rtl/ds_control_cosim.sv
 CONFIG   := signoff/demi_stretch.toml
 CONFIGS  := $(CONFIG) signoff/ds_core.toml
 
-.PHONY: all rtl benches layout deps test convert clean
+.PHONY: all rtl benches layout deps test convert flow clean
 
 all: rtl benches layout
 
@@ -35,6 +35,11 @@ convert: deps all
 	@echo "convert: one ngspice transient of 1.7 us on one core, about 5 to 8 minutes"
 	signoff sim $(CONFIG) convert --corner tt -j 1
 	@grep -E "^codes:|^offset_lsb|^monotonic|^code_error_lsb" build/signoff/demi_stretch.sim.convert/spec/convert/tt/post.log
+
+# Sequencer through the OpenROAD flow, timed at the slow and fast corners
+flow:
+	@echo "flow: ds_control through the OpenROAD flow on 2 cores, about 2 minutes"
+	signoff sim $(CONFIG) flow --corner tt -j 1
 
 # Unit tests, then the whole sign-off of both configurations
 test: deps all
