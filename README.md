@@ -186,6 +186,47 @@ configurations:
 The sign-off takes about 20 to 25 minutes on 8 cores. While you work on one bench, run it
 at one corner with `signoff sim signoff/demi_stretch.toml BENCH --corner tt`.
 
+## Logic benches
+
+The sequencer `rtl/ds_control.sv` is checked in Icarus around the real-number model in
+`model/`, with the parameters of `model/ds_model_tt.params`. You run both testbenches with
+
+    python3 -m dsmeas.logic
+
+which compiles them with `iverilog -g2012 -Wall`, runs them with `vvp`, and prints `failures`
+and `unknown_outputs`. It takes a few seconds. In `signoff/demi_stretch.toml` the same command
+is the bench `logic`, which gives the figures of the rows `logic_bench` and `logic_reset`. The
+command fails without a figure when a compile or a run fails, when a log lacks its closing
+line, or when a bench ran fewer checks than it should.
+
+`benches/logic.sv` compares every code with the count that it derives from the stop edge, the
+comparator's fall and the two clocks of the synchroniser, so a count that starts a clock early
+or late fails. Its seed is fixed, and it runs these frames:
+
+| part | frames |
+|---|---|
+| random photons | 1000, uniform in phase against the clock, 0 to 3 clocks after arming |
+| late comparator | falls 17.5, 18.5, 18.95, 19.05 and 20.5 clocks after the stop |
+| overflow | the comparator held high, and the sink command forced off inside the model |
+| armed timeout | two dark spells of 255 clocks, then a frame |
+| last armed clock | a stop 254 clocks after arming |
+| photons while disarmed | one in the reset step, and one that rises there and is held past arming |
+| 10 MS/s | four bursts of 20 photons 25 clocks apart, one frame with the comparator held high |
+
+The codes of the frames that the bench leaves alone must lie within 1 LSB (286 ps) of the
+interval after the mean offset of the run is removed. They must not fall as the interval
+grows by more than six times the model's jitter times the square root of two, because the
+jitter can swap two closer intervals. Every check prints a PASS or FAIL line, and the log ends
+with `failures N`.
+
+`benches/logic_reset.sv` drives every input of the sequencer unknown, asserts and releases
+`rst_n`, and counts the x and z output bits on both clock edges from the assertion on. It runs
+13 frames, an armed timeout and a second reset from unknown inputs in the middle of a count,
+and ends with `unknown_outputs N`.
+
+The planted fault `tests/faults/logic_late_count.patch` starts the count a clock late. The
+bench then fails almost every frame.
+
 ## Layout of the project
 
 | folder | content |
