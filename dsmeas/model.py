@@ -14,7 +14,7 @@ FIT_HIGH_V = 0.92
 
 # Parameters in the order of the model's file
 NAMES = ("i_source", "g_source", "i_sink", "g_sink", "c_charge", "c_discharge", "v_ref", "v_rest",
-         "preset", "offset", "comp_fall_delay", "comp_rise_delay", "source_on_delay",
+         "stop_step", "preset", "offset", "comp_fall_delay", "comp_rise_delay", "source_on_delay",
          "source_off_delay", "sink_delay", "arming_delay", "photon_to_charge",
          "clock_to_discharge", "clock_to_stopped", "jitter_rms")
 
@@ -136,6 +136,37 @@ def window_charge(time, level_v, current_a, start, stop):
     return float(np.trapezoid(current_a(np.asarray(level_v, dtype=float)[inside]), t[inside]))
 
 
+def charged_level(rest, window, c_charge, i_source, g_source):
+    """Return CAP after charging from rest for a window, as the model charges it."""
+    if g_source == 0:
+        return rest + i_source * window / c_charge
+    settled = VREF_V + i_source / g_source
+    return settled + (rest - settled) * np.exp(-g_source * window / c_charge)
+
+
+def discharge_time(peak, trip_v, c_discharge, i_sink, g_sink):
+    """Return the time the model's sink takes to bring CAP from peak down to the trip."""
+    if not peak > trip_v:
+        raise MeasurementError("CAP does not rise above the trip")
+    if g_sink == 0:
+        return (peak - trip_v) * c_discharge / i_sink
+    settled = VREF_V - i_sink / g_sink
+    ratio = (trip_v - settled) / (peak - settled)
+    if not 0 < ratio < 1:
+        raise MeasurementError("the sink's settled level lies above the trip")
+    return float(-c_discharge / g_sink * np.log(ratio))
+
+
+def discharge_start(duration, trip_v, c_discharge, i_sink, g_sink):
+    """Return the level from which the model's sink reaches the trip after a duration."""
+    if not duration > 0:
+        raise MeasurementError("CAP reaches the trip before the sink closes")
+    if g_sink == 0:
+        return trip_v + duration * i_sink / c_discharge
+    settled = VREF_V - i_sink / g_sink
+    return float(settled + (trip_v - settled) * np.exp(g_sink * duration / c_discharge))
+
+
 def core_parameters(short, long, currents, trip_v, half_supply):
     """Return the capacitances, rest level, switch delays and comparator delays from two conversions.
 
@@ -154,11 +185,13 @@ def core_parameters(short, long, currents, trip_v, half_supply):
         return i_sink + g_sink * (v - VREF_V)
 
     moved = []
+    conversions = []
     for table in (short, long):
         events = conversion_events(table, trip_v, half_supply)
         given = window_charge(table["time"], table["v(cap)"], source_current, events["gate_on"], events["gate_off"])
         taken = window_charge(table["time"], table["v(cap)"], sink_current, events["sink_on"], events["cap_falls"])
         moved.append((given, taken))
+        conversions.append((table, events))
     (given_short, taken_short), (given_long, taken_long) = moved
     if not given_long - given_short > 0 or not taken_long - taken_short > 0:
         raise MeasurementError("the long conversion moves no more charge than the short one")
@@ -168,15 +201,29 @@ def core_parameters(short, long, currents, trip_v, half_supply):
     cap = long["v(cap)"]
     c_discharge = capacitance(t, cap, lambda v: -sink_current(v), events["sink_on"] + 3e-9,
                               events["cap_falls"] - 1e-9)
+    c_charge = c_discharge / ratio
+    rest = float(np.interp(events["charge_on"] - 0.2e-9, t, cap))
+
+    # The switches, the sink settling from its dump state and the well follower that hands back
+    # its charge all move CAP at the stop, so it reaches the trip earlier or later than a clean
+    # discharge from the charged level would. Take the level that gives the measured discharge
+    # time, less the charged level, as the model's step at the stop (mean of both conversions).
+    steps = []
+    for table, times in conversions:
+        peak = charged_level(rest, times["gate_off"] - times["gate_on"], c_charge, i_source, g_source)
+        start = discharge_start(times["cap_falls"] - times["sink_on"], trip_v, c_discharge, i_sink, g_sink)
+        steps.append(start - peak)
     values = {
         "c_discharge": c_discharge,
-        "c_charge": c_discharge / ratio,
-        "v_rest": float(np.interp(events["charge_on"] - 0.2e-9, t, cap)),
+        "c_charge": c_charge,
+        "v_rest": rest,
         "comp_fall_delay": events["comp_falls"] - events["cap_falls"],
         "comp_rise_delay": events["comp_rises"] - events["cap_rises"],
         "source_on_delay": events["gate_on"] - events["charge_on"],
         "source_off_delay": events["gate_off"] - events["charge_off"],
         "sink_delay": events["sink_on"] - events["discharge_on"],
+        "stop_step": float(np.mean(steps)),
+        "stop_steps": steps,
     }
     for name in ("comp_fall_delay", "comp_rise_delay", "source_on_delay", "source_off_delay", "sink_delay"):
         if not 0 <= values[name] < 20e-9:

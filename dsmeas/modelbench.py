@@ -48,6 +48,8 @@ def block_parameters(folder, header, netlist, half_supply):
                                            "photon_edge", "charge_edge", "clock_edge", "discharge_edge",
                                            "charge_end", "stopped_edge")))
 
+    steps = core.pop("stop_steps")
+    print(f"  step at the stop {steps[0] * 1e3:.2f} mV after the short conversion, {steps[1] * 1e3:.2f} mV after the long one")
     values = dict(zip(("i_source", "g_source", "i_sink", "g_sink"), currents))
     values.update(core)
     values.update(window)

@@ -14,7 +14,9 @@ module ds_model_core (
 
     // CAP follows (C + Cx) dV/dt = I_source - g_source (V - V0) while charging and
     // C dV/dt = -(I_sink + g_sink (V - V0)) while discharging, with V0 = v_ref. Each piece is
-    // solved in closed form from the time and level at which it began.
+    // solved in closed form from the time and level at which it began. CAP steps by stop_step
+    // when the sink closes, which stands for the charge that the switches and the comparator's
+    // well follower move at the stop.
     real  start_time;
     real  start_level;
     real  drive;
@@ -72,7 +74,7 @@ module ds_model_core (
     task automatic begin_piece(input real level);
         real wait_s;
         start_time = now();
-        start_level = level;
+        start_level = reset_cap ? v_ref : level;
         drive = 0.0;
         conductance = 0.0;
         capacitance = c_discharge;
@@ -128,8 +130,11 @@ module ds_model_core (
     always @(discharge)
         sink_on <= #(sink_delay / NS) discharge;
 
-    always @(source_on or sink_on)
+    always @(source_on)
         begin_piece(cap_voltage());
+
+    always @(sink_on)
+        begin_piece(cap_voltage() + (sink_on ? stop_step : 0.0));
 
     // Hold CAP at VREF while reset, and release it to its rest level
     always @(reset_cap)

@@ -116,20 +116,22 @@ TRIP = 0.588
 
 
 def conversion(interval, c_charge=245e-15, c_discharge=235e-15, i_source=14e-6, i_sink=1e-6, lag=0.2e-9,
-               comp_delay=3.4e-9, rest=0.5985):
+               comp_delay=3.4e-9, rest=0.5985, settle=0.0, jump=0.0):
     """Waveforms of one conversion with ideal currents, switch lags and comparator delays."""
     time = np.arange(0, 120e-9, 10e-12)
     charge_on, charge_off, restore = 5e-9, 5e-9 + interval, 100e-9
     gate_on, gate_off, sink_on = charge_on + lag, charge_off + lag, charge_off + lag
-    peak = rest + i_source * interval / c_charge
+    charged = rest + i_source * interval / c_charge
+    peak = charged + jump
     level = np.full(time.shape, rest)
     rising = (time >= gate_on) & (time < gate_off)
     level[rising] = rest + i_source * (time[rising] - gate_on) / c_charge
-    falling = (time >= sink_on) & (time < restore)
-    level[falling] = peak - i_sink * (time[falling] - sink_on) / c_discharge
+    level[(time >= gate_off) & (time < sink_on + settle)] = charged
+    falling = (time >= sink_on + settle) & (time < restore)
+    level[falling] = peak - i_sink * (time[falling] - sink_on - settle) / c_discharge
     level[time >= restore] = 0.6
     level[time < 3e-9] = 0.6
-    cap_falls = sink_on + (peak - TRIP) * c_discharge / i_sink
+    cap_falls = sink_on + settle + (peak - TRIP) * c_discharge / i_sink
 
     def logic(on, off=None):
         high = time >= on
@@ -158,6 +160,25 @@ def test_core_parameters_known_answer():
     assert values["source_on_delay"] == pytest.approx(0.2e-9, abs=20e-12)
     assert values["sink_delay"] == pytest.approx(0.2e-9, abs=20e-12)
     assert values["v_rest"] == pytest.approx(0.5985)
+
+
+def test_settling_of_the_sink_becomes_a_step_at_the_stop():
+    # 2 ns at 1 uA into 235 fF is 8.5 mV, which CAP seems to gain at the stop
+    currents = (14e-6, 0.0, 1e-6, 0.0)
+    values = core_parameters(conversion(1e-9, settle=2e-9), conversion(4e-9, settle=2e-9), currents, TRIP,
+                             SUPPLY / 2)
+    assert values["sink_delay"] == pytest.approx(0.2e-9, abs=20e-12)
+    assert values["stop_steps"] == pytest.approx([8.51e-3, 8.51e-3], abs=0.1e-3)
+    assert values["stop_step"] == pytest.approx(8.51e-3, abs=0.1e-3)
+    assert values["c_charge"] == pytest.approx(245e-15, rel=2e-3)
+
+
+def test_a_charge_lost_at_the_stop_gives_a_negative_step():
+    currents = (14e-6, 0.0, 1e-6, 0.0)
+    values = core_parameters(conversion(1e-9, jump=-4e-3), conversion(4e-9, jump=-4e-3), currents, TRIP,
+                             SUPPLY / 2)
+    assert values["stop_step"] == pytest.approx(-4e-3, abs=0.1e-3)
+    assert values["c_discharge"] == pytest.approx(235e-15, rel=2e-3)
 
 
 def test_core_parameters_keep_a_halved_charge_capacitance():
@@ -213,7 +234,7 @@ def test_window_refuses_an_open_search_or_a_swapped_edge(changes):
 
 def typical_values(**changes):
     values = {"i_source": 14e-6, "g_source": 0.0, "i_sink": 1e-6, "g_sink": 0.0, "c_charge": 240e-15,
-              "c_discharge": 240e-15, "v_ref": 0.6, "v_rest": 0.6, "preset": 0.012, "offset": 0.0,
+              "c_discharge": 240e-15, "v_ref": 0.6, "v_rest": 0.6, "stop_step": 0.0, "preset": 0.012, "offset": 0.0,
               "comp_fall_delay": 3e-9, "comp_rise_delay": 3e-9, "source_on_delay": 0.0,
               "source_off_delay": 0.0, "sink_delay": 0.0, "arming_delay": 0.3e-9, "photon_to_charge": 0.5e-9,
               "clock_to_discharge": 0.5e-9, "clock_to_stopped": 0.5e-9, "jitter_rms": 0.0}
@@ -298,3 +319,12 @@ def test_model_refuses_a_bad_parameter_file(tmp_path, edit):
     run = run_stretch(tmp_path, edit(text))
     assert "FATAL" in run.stdout + run.stderr or run.returncode != 0
     assert not [line for line in run.stdout.splitlines() if line.startswith("stretch ")]
+
+
+def test_step_at_the_stop_moves_only_the_intercept(tmp_path):
+    base = stretched(run_stretch(tmp_path, format_parameters(typical_values(), "test")))
+    stepped = stretched(run_stretch(tmp_path, format_parameters(typical_values(stop_step=-6e-3), "test")))
+    assert np.polyfit(*stepped, 1)[0] == pytest.approx(14.0, rel=1e-6)
+
+    # 6 mV less at 1 uA into 240 fF is 1.44 ns less stretched time
+    assert np.mean(base[1] - stepped[1]) == pytest.approx(1.44, abs=1e-4)
