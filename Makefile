@@ -50,11 +50,13 @@ model-params:
 	  cat $(MODEL_RUN)/ds_model.params; } > model/ds_model_tt.params
 	@echo "model-params: wrote model/ds_model_tt.params"
 
-# Unit tests, then the whole sign-off of both configurations
+# Unit tests, then the whole sign-off of both configurations at the release bars
+# A release passes only on SIGNOFF PASS, or on SIGNOFF OPEN where every open row is recorded
+# as out of reach.
 test: deps all
 	$(PYTHON) -m pytest -q tests
 	status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	for config in $(CONFIGS); do signoff run $$config --release || status=1; done; \
 	exit $$status
 
 clean:

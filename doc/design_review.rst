@@ -30,8 +30,10 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
      - The counter counts every clock edge from the stop until the synchronised comparator
        falls. The latency is a constant offset.
      - ``convert`` bench (``codes_typical``, ``codes_monotonic``); ``tests/test_control.py``
-       runs the sequencer in Icarus through codes 0 to 18. The self-checking bench around the
-       model is not built yet (``logic_bench`` pending).
+       runs the sequencer in Icarus through codes 0 to 18; the ``logic`` bench checks every
+       code of 1000 random photons around the model against the count it derives from the
+       stop edge, the comparator's fall and the synchroniser (row ``logic_bench``), and
+       catches the planted late count (``tests/faults/logic_late_count.patch``).
    * - R3
      - A charge window built in the logic and rebuilt by a bridge with a 1 ns ramp never
        reaches the driver threshold at short intervals.
@@ -52,7 +54,10 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
      - blocks
      - The model takes the charge-phase and discharge-phase capacitances from a core
        transient at the same corner.
-     - The model bench is not built yet (``model_agreement`` pending).
+     - ``model`` bench at every corner (row ``model_agreement``, 1 %). The model takes C
+       from the discharge ramp and C + Cx from the ratio of the charges that a short and a
+       long conversion move, because the comparator's well follower makes the capacitance on
+       CAP depend on the ramp (``failures.rst``, Model).
    * - R6
      - With the threshold at the reset level, the comparator can sit mid-rail during reset,
        short intervals are clipped, and the return delay depends on the peak level.
@@ -79,7 +84,9 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
      - Overflow at code 31 and 1 ns bridges make a frame longer than 25 clocks.
      - costs margin
      - One reset clock, 10 ps bridges, and a timeout 21 clocks after the stop.
-     - ``power`` bench: four back-to-back frames at 10 MS/s, each giving ``valid``.
+     - ``power`` bench: four back-to-back frames at 10 MS/s, each giving ``valid``;
+       ``logic`` bench: bursts of frames 25 clocks apart, one with the comparator held high
+       (row ``logic_bench``).
    * - R10
      - A comparator delay under 1 ns needs about 90 uA, and at 25 uA it changes with the
        interval.
@@ -91,7 +98,8 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
      - The matched devices need about 1430 um2, not 1000 um2.
      - cosmetic
      - The floorplan takes 1430 um2.
-     - Core layout area, not drawn yet (``ds_core-layout`` pending).
+     - The drawn core takes 16,357 um2 (``ds_core.area_um2`` in ``signoff run
+       signoff/ds_core.toml``).
    * - R12
      - A bench whose operating point fell back to a transient one converts while the bias
        lines still settle.
@@ -169,8 +177,8 @@ best figure.
        and at ss, 1.98 V, -20 C, and missed at ss, 1.62 V, 85 C (``signoff/pending``).
      - ``timeout`` bench, which measures the arming delay d and converts 4 ns + d: rows
        ``timeout_margin`` (4 ns at every corner), ``timeout_margin_samples`` (30 samples at
-       ss_cold, each above 0), ``timeout_margin_slow_hot`` and
-       ``timeout_margin_slow_high_supply``.
+       ss_cold, each above 0), ``timeout_margin_slow_hot`` (out of reach, with its attempts
+       in ``doc/records``) and ``timeout_margin_slow_high_supply``.
    * - R15
      - The reset pedestal (5 to 8 mV) and a 6 mV trip shift at ff_hot leave CAP only 4.7 mV
        above the trip while armed, and 5 of 30 samples start low or undecided.
@@ -206,3 +214,43 @@ best figure.
        its threshold divider settles in about 7 ns.
      - ``history`` bench row ``rest_history`` (60 ps of stretched time at every corner);
        ``tests/test_control.py`` checks the two-clock reset and the 25-clock frame.
+
+Review of the model and the logic
+---------------------------------
+
+The model, the logic's benches and the flow were reviewed by single runs of their benches at
+the three corners (``signoff sim``), before the whole sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The model, with C + Cx and C from the slopes of one conversion, gives k = 14.16
+       against 14.01 on transistors at tt. The comparator's well follower lags the 60 mV/ns
+       charging ramp and hands its charge back after the stop, so the capacitance on CAP
+       reads 259 fF early in the charge and 236 fF late in it.
+     - fails a row
+     - C + Cx comes from the ratio of the extra charge that the source gives a long
+       conversion to the extra charge that the sink takes back before the trip.
+     - ``model`` bench (row ``model_agreement``) at every corner.
+   * - M2
+     - A slip in the comparator's threshold divider moves the trip by several millivolts.
+       The armed budget allows a systematic shift of 3 mV, and no row held the trip itself.
+     - costs margin
+     - The model bench measures the static trip against VREF - 12 mV at every corner.
+     - ``model`` bench (own row ``comparator_trip_shift``, 3 mV), which catches the planted
+       full-length top unit of the divider (``tests/faults/comparator_threshold_unit.patch``).
+   * - M3
+     - A stop on the clock edge at which the armed timeout drops ``arm`` gives the model a
+       zero-width ``stopped`` pulse, as the window's stop flop gives a short one before its
+       reset.
+     - cosmetic
+     - None. The sequencer is in the done step by then and ignores ``stopped``.
+     - ``logic`` bench: a stop on the 254th armed clock converts, and the armed timeout
+       closes its frame (row ``logic_bench``). A stop on the 255th clock itself is not run.

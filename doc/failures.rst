@@ -315,6 +315,33 @@ Reset skew
    RST and RST_B were 58 ps apart at tt and 103 ps at ss_cold, one stage against two. RST
    goes through a ``nand2_2`` with one input tied high and RST_B through an ``inv_4``.
 
+Model
+-----
+
+These come from runs of the ``model`` bench with ``signoff sim`` at the three corners
+(extracted core, schematic comparator), not kept.
+
+Charge capacitance from the ramp slopes
+   With the DC currents and C + Cx and C taken from the slopes of one 4 ns conversion, the
+   model gave k = 14.16 against 14.01 on transistors at tt (1.1 %). The capacitance on CAP
+   reads 259 fF early in the charge and 236 fF late in it, and 228 to 237 fF on the slow
+   discharge, because the comparator's input-well follower lags the 60 mV/ns charging ramp
+   and hands its charge back after the stop. C + Cx now comes from the ratio of the extra
+   charge that the source gives a 4 ns conversion over a 1 ns one to the extra charge that
+   the sink takes back before the trip, and C from the steady part of the discharge. The
+   model's k is then within 0.25 % of the transistors' at every corner.
+
+Charge at the stop as a sink delay
+   The charge moved at the stop (switches, sink settling, the follower's charge) was first
+   taken as extra sink delay, 2.1 ns at tt, so that the model's codes kept the transistors'
+   offset. At ss_cold that delay came out at -0.14 ns, which no delay can be. It is now a
+   step of CAP when the sink closes (9.0 mV at tt), which may take either sign.
+
+Comparator trip sweep too slow
+   The static trip swept the comparator's input in 0.1 mV steps over 60 mV, and that DC
+   deck took 158 s at tt. Steps of 0.25 mV over 25 mV, and 20 mV steps for the current
+   sweeps, bring the deck to 30 s.
+
 Benches
 -------
 
