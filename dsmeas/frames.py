@@ -24,20 +24,21 @@ def read_codes(table, level, bits=5):
     return result
 
 
-def assign(frames, events):
+def assign(frames, events, window_s=FRAME_PITCH * CLOCK_PERIOD_S):
     """Match each frame with the one valid that follows its photon; fail on a lost or extra code."""
     photons = np.array([frame.photon_s for frame in frames])
     matched = [None] * len(frames)
     for time, code, overflow in events:
         index = int(np.searchsorted(photons, time)) - 1
-        if index < 0 or time - photons[index] > FRAME_PITCH * CLOCK_PERIOD_S:
+        if index < 0 or time - photons[index] > window_s:
             raise MeasurementError(f"a code ({code}) came at {time * 1e9:.2f} ns with no photon before it")
         if matched[index] is not None:
             raise MeasurementError(f"frame {index} gave two codes")
         matched[index] = (code, overflow)
     lost = [index for index, value in enumerate(matched) if value is None]
     if lost:
-        raise MeasurementError(f"frames {lost} gave no code")
+        shown = ", ".join(str(index) for index in lost[:10]) + (" and more" if len(lost) > 10 else "")
+        raise MeasurementError(f"{len(lost)} frames gave no code: {shown}")
     return matched
 
 

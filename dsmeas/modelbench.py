@@ -12,6 +12,7 @@ import numpy as np
 from dsmeas import MeasurementError
 from dsmeas.codes import code_error, monotonic
 from dsmeas.fit import stretch_fit
+from dsmeas.frames import assign
 from dsmeas.model import (NAMES, PRESET_V, VREF_V, core_parameters, format_parameters, source_and_sink,
                           static_trip, window_parameters)
 from dsmeas.oplog import check_log
@@ -140,20 +141,8 @@ def write_photons(path, frames):
 
 
 def assign_codes(frames, events):
-    """Match each frame with the one code that follows its photon within the frame pitch."""
-    photons = np.array([frame.photon_s for frame in frames])
-    matched = [None] * len(frames)
-    for time, code, overflow in events:
-        index = int(np.searchsorted(photons, time)) - 1
-        if index < 0 or time - photons[index] > 30 * CLOCK_PERIOD_S:
-            raise MeasurementError(f"a code ({code}) came at {time * 1e9:.2f} ns with no photon before it")
-        if matched[index] is not None:
-            raise MeasurementError(f"frame {index} gave two codes")
-        matched[index] = (code, overflow)
-    lost = [index for index, value in enumerate(matched) if value is None]
-    if lost:
-        raise MeasurementError(f"{len(lost)} frames gave no code, the first is frame {lost[0]}")
-    return matched
+    """Match each frame with the one code that follows its photon within 30 clocks."""
+    return assign(frames, events, window_s=30 * CLOCK_PERIOD_S)
 
 
 def model(folder, header, netlist, half_supply):
