@@ -27,15 +27,20 @@ of input time, over input intervals from 0.3 to 4.3 ns, at 10 MS/s.
 
 ## Results
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide: ports, operating
+conditions, how a conversion runs, the electrical characteristics over the corners, the main
+curves, the model and the known limits.
+
 The core (`ds_core`: bias, source, sink and capacitor) is drawn by `layout/ds_core.py` and
 every bench that holds it simulates its extracted netlist (Magic, capacitance only). The
 comparator, the window and the drivers are still schematics with estimated wire loads, and
 the `headroom` bench holds the schematic bias and source so that it can read each device's
-Vdsat. Every figure below comes from `.ci/run` (`make test`, which runs `signoff run` on
-`signoff/demi_stretch.toml` and `signoff/ds_core.toml`) on commit 9c960d0, on 8 cores, from
-the bench named in the last column. That run took 23 minutes, and a run on 15abe62, which
-has the same circuits and benches, gave the same figures in 20 minutes. The corners are tt (1.8 V, 25 C), ss_cold (1.62 V,
--20 C) and ff_hot (1.98 V, 85 C).
+Vdsat. Every figure below comes from `.ci/run` (`make test`, which runs
+`signoff run --release` on `signoff/demi_stretch.toml` and `signoff/ds_core.toml`) in a fresh
+clone of commit 5baf331, on 8 cores, from the bench named in the last column. That run took
+26.5 minutes. It ended SIGNOFF OPEN for demi_stretch, open only on the row
+`timeout_margin_slow_hot`, which is recorded as out of reach, and SIGNOFF PASS for ds_core.
+The corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C).
 
 | figure | limit | tt | ss_cold | ff_hot | view | bench |
 |---|---|---|---|---|---|---|
@@ -46,7 +51,14 @@ has the same circuits and benches, gave the same figures in 20 minutes. The corn
 | 16 codes monotonic | 1 | 1 | 1 | 1 | extracted core | convert |
 | constant code offset before trim (LSB) | reported | 1.60 | 1.23 | 1.97 | extracted core | convert |
 | analog power at 10 MS/s, full scale (uW) | 250 | 189.7 | | | extracted core | power |
+| model's k against the transistors' (%) | 1 | 0.25 | 0.20 | 0.21 | model, extracted core | model |
 | input-referred jitter, estimate from .noise (ps rms) | 15 (stretch) | 9.80 | 9.29 | 10.45 | extracted core | jitter |
+| code-density DNL of 100,000 photons (LSB) | 0.3 (stretch) | 0.034 | 0.021 | 0.021 | model | density |
+| failed checks of the logic bench | 0 | 0 | | | RTL and model | logic |
+| unknown outputs after reset | 0 | 0 | | | RTL and model | logic |
+| worst setup slack, slow corner, 5 % derate (ns) | 0 | 0.320 | | | routed logic | flow |
+| worst hold slack, fast corner, 5 % derate (ns) | 0 | 0.207 | | | routed logic | flow |
+| routing violations | 0 | 0 | | | routed logic | flow |
 | stretch factor of the core alone | 13.58 to 14.42 | 14.108 | 14.232 | 13.999 | extracted core | core |
 
 The 16 intervals run from 0.65 to 4.15 ns. At tt they give the codes 4 5 6 6 7 8 9 10 10 11
@@ -58,11 +70,19 @@ so the code offset before trim varies by 0.18 LSB (sigma) around the 1.60 LSB th
 the sink, the comparator and the reset switch, because ngspice has no periodic noise analysis
 and its devices are silent in a transient.
 
+The `model` bench simulates the blocks at its corner, writes the parameters of the
+real-number model `model/ds_model.sv`, runs the model over the 21 intervals of the `stretch`
+bench and runs those intervals on transistors itself. The model's codes of the 16 intervals
+carry an offset of 1.55, 1.10 and 1.97 LSB (tt, ss_cold, ff_hot) against the transistors'
+1.60, 1.23 and 1.97, and its margin to the timeout is 7.18, 5.61 and 6.97 ns against the
+`timeout` bench's 6.43, 4.48 and 6.36 ns. The `density` bench runs the model and the logic's
+RTL over 100,000 seeded photons with the jitter of the `jitter` deck at its corner.
+
 ![One conversion at tt](doc/conversion_tt.png)
 
-The plot shows one conversion of 4.15 ns from the `convert` bench at tt (extracted core),
-drawn by `python3 doc/plot_conversion.py RUN_FOLDER` from the bench's run folder of the same
-`.ci/run`.
+The plot shows one conversion of 4.15 ns from the `convert` bench at tt (extracted core).
+It and the datasheet's curves are drawn by `python3 doc/plot_datasheet.py RUN_FOLDER` from the
+`build/signoff/demi_stretch` folder of the same `.ci/run`.
 
 ### Rows of the project's own configuration
 
@@ -87,9 +107,11 @@ of the supply and temperature ranges that the locked corners miss.
 | rest_history | stretched time of the first frame after the start and after the armed timeout against a later one (ps) | at most 60 | 13.9 | 8.4 | 11.9 | history |
 | powerup_settle | bias settled after 10 ns, 1 us and 100 us supply ramps (us) | at most 20 | 10.67 | 10.74 | 10.55 | powerup |
 | powerup_comparator | comparator high at the end of each ramp | 1 | 1 | 1 | 1 | powerup |
+| comparator_trip_shift | static trip of the comparator less VREF - 12 mV (mV, schematic) | -3 to 3 | -0.375 | -0.125 | -0.625 | model |
 
-The figure in bold misses its row and stands in `signoff/pending`. The armed-margin sigma
-over 30 samples is 2.6 to 3.0 mV, which is mostly the comparator's offset.
+The figure in bold misses its row and stands in `signoff/pending`, recorded as out of reach.
+The armed-margin sigma over 30 samples is 2.5 to 3.0 mV, which is mostly the comparator's
+offset.
 
 ### The drawn core
 
@@ -153,8 +175,9 @@ The comparator is slower than its budget. Its delay is 3.2 to 3.9 ns on the disc
 over the corners against 3 ns, and at ss, 1.62 V and 85 C that delay and the 12 mV preset
 leave 1.65 ns between the comparator's fall at the top of the range and the last clock that
 can end the count, against one clock (4 ns). A long interval there converts, but with less
-margin to overflow than the row asks. The row stands in `signoff/pending` with five recorded
-attempts in `doc/failures.rst`. To be fast enough elsewhere, the comparator draws 62 uA at
+margin to overflow than the row asks. The row stands in `signoff/pending`, and its four
+attempts are recorded in `doc/records` and named by the row's `out_of_reach` list, so
+`signoff run --release` lets it stand. To be fast enough elsewhere, the comparator draws 62 uA at
 tt against a 40 uA target, and it adds 18 to 31 fF to CAP. The analog power stays under its
 limit (see the results).
 
@@ -171,7 +194,8 @@ PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` 
 bench against the locked limits in `signoff/demi_stretch.limits.toml` and
 `signoff/ds_core.limits.toml`, and the drawn core against the kit's DRC and LVS. Its last
 line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-everything that failed stands in `signoff/pending`.
+everything that failed stands in `signoff/pending`. `make test` runs it with `--release`,
+which fails unless every open row is recorded as out of reach.
 
 Two commands do all the set-up. The first runs the main job, a conversion sweep of the whole
 converter at the typical corner, which prints its codes:
@@ -184,7 +208,7 @@ configurations:
 
     make test
 
-The sign-off takes about 20 to 25 minutes on 8 cores. While you work on one bench, run it
+The sign-off takes about 25 to 27 minutes on 8 cores. While you work on one bench, run it
 at one corner with `signoff sim signoff/demi_stretch.toml BENCH --corner tt`.
 
 The sequencer `ds_control` goes through the stock OpenROAD flow for sky130hd at 250 MHz
@@ -235,6 +259,10 @@ and ends with `unknown_outputs N`.
 The planted fault `tests/faults/logic_late_count.patch` starts the count a clock late. The
 bench then fails almost every frame.
 
+`model/ds_model_tt.params` holds the model's parameters at tt. It is generated by
+`make model-params`, which runs the `density` bench at tt and copies the file that the bench
+writes, so regenerate it after a change to a circuit.
+
 ## Layout of the project
 
 | folder | content |
@@ -242,9 +270,10 @@ bench then fails almost every frame.
 | `circuits/` | one SPICE subcircuit a block, and `demi_stretch.spice`, the whole converter |
 | `layout/` | `ds_core.py`, which draws the core into `build/layout/ds_core.gds` (`make layout`) |
 | `rtl/` | `ds_control.sv`, the frame sequencer and counter, and its d_cosim wrapper |
+| `model/` | the real-number model (`ds_model.sv`, its core and its parameter file reader) and the generated parameters at tt |
 | `flow/` | the OpenROAD flow's configuration and constraints of `ds_control`, and the script that times each corner |
-| `benches/` | ngspice decks of the benches; `*_photons.inc` are generated by `python3 -m dsmeas.schedule` |
+| `benches/` | ngspice decks of the benches and the block decks of the model, and the SystemVerilog testbenches of the model and the logic; `*_photons.inc` are generated by `python3 -m dsmeas.schedule` |
 | `dsmeas/` | measurements that turn bench output into figures |
 | `tests/` | unit tests of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the two sign-off configurations (`demi_stretch.toml` of kind models, `ds_core.toml` of kind analog), the locked limits and the pending list |
-| `doc/` | design review, design failures, and the scripts of the plots |
+| `doc/` | the datasheet, the design review, the design failures, the records of the attempts at the open row (`doc/records`), and the script of the plots |
