@@ -532,7 +532,9 @@ Every figure of the table and every plot comes from one run of ``.ci/run`` (``ma
 which runs ``signoff run --release`` on ``signoff/demi_stretch.toml`` and
 ``signoff/ds_core.toml``) in a fresh clone of commit 5baf331 on 8 cores, which took 26.5
 minutes and ended SIGNOFF OPEN for demi_stretch (open only on the timeout margin at ss,
-1.62 V, 85 C, which is recorded as out of reach) and SIGNOFF PASS for ds_core. The plots are
+1.62 V, 85 C, which is recorded as out of reach) and SIGNOFF PASS for ds_core. A later run on
+commit 3ace9ff, with the same circuits, model and benches, gave the same figures for both
+configurations in 21 minutes. The plots are
 drawn by ``python3 doc/plot_datasheet.py build/signoff/demi_stretch`` from that run's folder,
 except the layout, which the same script draws from ``build/layout/ds_core.gds``. The
 comparator's delay is printed by the ``model`` bench from its block simulations. The sigma of
@@ -586,6 +588,8 @@ Known limits
 - The jitter is an estimate from ``.noise`` analyses of the source, the sink, the comparator
   and the reset switch, because ngspice has no periodic noise analysis and its devices make no
   noise in a transient.
+- The source's output resistance is 20 to 23 MOhm over the corners (``model`` bench, DC
+  sweeps of CAP) against the 25 MOhm planned for it. The stretch factor and INL rows hold.
 - The constant code offset is not trimmed.
 - The model's comparator has one delay for every ramp, and its stretch line is straighter than
   the transistors' (INL under 0.01 % of span against 0.26 to 0.42 %). Use the transistor

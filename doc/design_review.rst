@@ -48,7 +48,9 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
      - blocks
      - The source's steering switch sits beside the capacitor, and steering is
        break-before-make on the CAP side.
-     - ``stretch`` bench (``stretch_factor`` at every corner).
+     - ``stretch`` bench (``stretch_factor`` at every corner); the ``model`` bench prints
+       C and C + Cx from two conversions of the core at every corner (for example 235.2 and
+       242.5 fF at tt).
    * - R5
      - A model with one capacitance misses the transistors' k by 1.6 %.
      - blocks
@@ -79,7 +81,12 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
        1.55 % at ff_hot with weak output resistance.
      - costs margin
      - Output resistance floors of 25 MOhm for the source and 500 MOhm for the sink.
-     - ``stretch`` bench (``stretch_factor`` at every corner).
+     - ``stretch`` bench (``stretch_factor`` at every corner); the ``model`` bench prints the
+       output conductance of the source and the sink from DC sweeps of CAP at every corner.
+       The sink's 0.19 nS at tt (5.4 GOhm) clears its floor. The source's 43 to 49 nS over
+       the corners (20 to 23 MOhm) misses the 25 MOhm floor, which moves the charging current
+       by about 0.08 % over the CAP swing, and the ``stretch_factor`` and ``stretch_inl``
+       rows hold.
    * - R9
      - Overflow at code 31 and 1 ns bridges make a frame longer than 25 clocks.
      - costs margin
@@ -92,7 +99,8 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
        interval.
      - costs margin
      - The delay is budgeted at 3 ns, constant within 0.1 ns, with up to 40 uA.
-     - ``stretch`` bench INL. The comparator takes 3.2 to 3.9 ns and draws 62 uA at tt, so
+     - ``stretch`` bench INL; the ``model`` bench prints the comparator's delay on the
+       discharge ramp at every corner (3.39 to 3.89 ns). The comparator draws 62 uA at tt, so
        it misses both the 3 ns and the 40 uA targets (see ``failures.rst``).
    * - R11
      - The matched devices need about 1430 um2, not 1000 um2.
@@ -248,8 +256,8 @@ the three corners (``signoff sim``), before the whole sign-off run.
        full-length top unit of the divider (``tests/faults/comparator_threshold_unit.patch``).
    * - M3
      - A stop on the clock edge at which the armed timeout drops ``arm`` gives the model a
-       zero-width ``stopped`` pulse, as the window's stop flop gives a short one before its
-       reset.
+       zero-width ``stopped`` pulse, as the window's stop flop would give a short one before
+       ``arm`` resets it.
      - cosmetic
      - None. The sequencer is in the done step by then and ignores ``stopped``.
      - ``logic`` bench: a stop on the 254th armed clock converts, and the armed timeout

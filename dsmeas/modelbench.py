@@ -13,8 +13,8 @@ from dsmeas import MeasurementError
 from dsmeas.codes import code_error, monotonic
 from dsmeas.fit import stretch_fit
 from dsmeas.frames import assign
-from dsmeas.model import (NAMES, PRESET_V, VREF_V, core_parameters, format_parameters, source_and_sink,
-                          static_trip, window_parameters)
+from dsmeas.model import (PRESET_V, VREF_V, core_parameters, format_parameters, source_and_sink, static_trip,
+                          window_parameters)
 from dsmeas.oplog import check_log
 from dsmeas.post import jitter_estimate, read_named
 from dsmeas.schedule import CLOCK_PERIOD_S, Frame, convert_frames, edge_time
@@ -49,8 +49,6 @@ def block_parameters(folder, header, netlist, half_supply):
                                            "photon_edge", "charge_edge", "clock_edge", "discharge_edge",
                                            "charge_end", "stopped_edge")))
 
-    steps = core.pop("stop_steps")
-    print(f"  step at the stop {steps[0] * 1e3:.2f} mV after the short conversion, {steps[1] * 1e3:.2f} mV after the long one")
     values = dict(zip(("i_source", "g_source", "i_sink", "g_sink"), currents))
     values.update(core)
     values.update(window)
@@ -68,6 +66,9 @@ def report_parameters(values):
           f"ratio {values['i_source'] / values['i_sink']:.4f}")
     print(f"  C {values['c_discharge'] * 1e15:.2f} fF, C + Cx {values['c_charge'] * 1e15:.2f} fF, "
           f"rest {values['v_rest'] * 1e3:.2f} mV")
+    short, long = values["stop_steps"]
+    print(f"  step at the stop {values['stop_step'] * 1e3:.2f} mV ({short * 1e3:.2f} mV after the short "
+          f"conversion, {long * 1e3:.2f} mV after the long one)")
     print(f"  comparator offset {values['offset'] * 1e3:.2f} mV from the {values['preset'] * 1e3:.0f} mV preset, "
           f"delay {values['comp_fall_delay'] * 1e9:.3f} ns falling, {values['comp_rise_delay'] * 1e9:.3f} ns rising")
     print(f"  arming delay {values['arming_delay'] * 1e9:.4f} ns, clock to discharge "
@@ -148,6 +149,7 @@ def assign_codes(frames, events):
 def model(folder, header, netlist, half_supply):
     values = block_parameters(folder, header, netlist, half_supply)
     report_parameters(values)
+    values.pop("stop_steps")
     parameters = folder / "ds_model.params"
     parameters.write_text(format_parameters(values, f"written by the model bench at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}"))
     plusargs = [f"+ds_params={parameters}"]
@@ -231,6 +233,7 @@ def density(folder, header, netlist, half_supply):
     check_log(run_deck("jitter", folder, header, netlist), analyses=4, marker="No. of Data Rows")
     values["jitter_rms"] = jitter_estimate(folder)
     report_parameters(values)
+    values.pop("stop_steps")
     parameters = folder / "ds_model.params"
     parameters.write_text(format_parameters(values, f"written by the density bench at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}"))
 

@@ -37,8 +37,9 @@ comparator, the window and the drivers are still schematics with estimated wire 
 the `headroom` bench holds the schematic bias and source so that it can read each device's
 Vdsat. Every figure below comes from `.ci/run` (`make test`, which runs
 `signoff run --release` on `signoff/demi_stretch.toml` and `signoff/ds_core.toml`) in a fresh
-clone of commit 5baf331, on 8 cores, from the bench named in the last column. That run took
-26.5 minutes. It ended SIGNOFF OPEN for demi_stretch, open only on the row
+clone of commit 3ace9ff, on 8 cores, from the bench named in the last column. That run took
+21 minutes, and a run on 5baf331, which has the same circuits, model and benches, gave the same
+figures in 26.5 minutes, before the history bench's rows were moved ahead. It ended SIGNOFF OPEN for demi_stretch, open only on the row
 `timeout_margin_slow_hot`, which is recorded as out of reach, and SIGNOFF PASS for ds_core.
 The corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C).
 
@@ -181,6 +182,11 @@ attempts are recorded in `doc/records` and named by the row's `out_of_reach` lis
 tt against a 40 uA target, and it adds 18 to 31 fF to CAP. The analog power stays under its
 limit (see the results).
 
+The source's output resistance, measured with the rest of CAP's node by the DC sweeps of the
+`model` bench, is 20 to 23 MOhm over the corners against a planned floor of 25 MOhm. Over the
+0.25 V swing of CAP that moves the charging current by about 0.08 %, and the stretch factor
+and INL rows hold.
+
 The PMOS source and reference are low-Vt devices of 120/8, so the matched devices take about
 2400 um2 instead of 1430 um2, and a 3 um finger beside the source mirror centres k on 14,
 because the source's switched node takes 2.5 % off the ratio.
@@ -208,7 +214,7 @@ configurations:
 
     make test
 
-The sign-off takes about 25 to 27 minutes on 8 cores. While you work on one bench, run it
+The sign-off takes about 21 minutes on 8 cores. While you work on one bench, run it
 at one corner with `signoff sim signoff/demi_stretch.toml BENCH --corner tt`.
 
 The sequencer `ds_control` goes through the stock OpenROAD flow for sky130hd at 250 MHz
