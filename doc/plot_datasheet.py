@@ -17,6 +17,7 @@ from dsmeas import MeasurementError  # noqa: E402
 from dsmeas.codes import LSB_S  # noqa: E402
 from dsmeas.fit import stretch_fit  # noqa: E402
 from dsmeas.modelbench import stretch_lines  # noqa: E402
+from dsmeas.post import read_rows  # noqa: E402
 from dsmeas.schedule import convert_frames  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -32,9 +33,7 @@ def bench_folder(run, bench, corner):
 
 
 def transistor_stretch(run, corner):
-    rows = np.loadtxt(bench_folder(run, "stretch", corner) / "stretch.dat", ndmin=2)
-    if rows.shape != (21, 3):
-        raise MeasurementError(f"stretch.dat at {corner} holds {rows.shape} values, expected 21 rows of 3")
+    rows = read_rows(bench_folder(run, "stretch", corner) / "stretch.dat", 3, 21)
     return rows[:, 0], rows[:, 2]
 
 
@@ -113,7 +112,7 @@ def plot_mismatch(run):
         raise MeasurementError("the run holds fewer than 2 mismatch samples of the stretch bench at tt")
     factors = []
     for folder in folders:
-        rows = np.loadtxt(folder / "stretch.dat", ndmin=2)
+        rows = read_rows(folder / "stretch.dat", 3, 21)
         factors.append(stretch_fit(rows[:, 0], rows[:, 2])[0])
     factors = np.array(factors)
     figure, axes = plt.subplots(figsize=(5, 3.2))

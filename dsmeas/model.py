@@ -91,12 +91,10 @@ def capacitance(time, level_v, current_a, start, stop):
     inside = (t >= start) & (t <= stop)
     if np.count_nonzero(inside) < 10:
         raise MeasurementError("the capacitance window holds fewer than 10 points")
-    ti, vi = t[inside], v[inside]
-    change = vi[-1] - vi[0]
+    change = v[inside][-1] - v[inside][0]
     if abs(change) < 1e-3:
         raise MeasurementError("CAP moves less than 1 mV over the capacitance window")
-    charge = np.trapezoid(current_a(vi), ti)
-    value = charge / change
+    value = window_charge(t, v, current_a, start, stop) / change
     if not value > 0:
         raise MeasurementError("the current and the level move in opposite directions")
     return float(value)
@@ -184,15 +182,14 @@ def core_parameters(short, long, currents, trip_v, half_supply):
     def sink_current(v):
         return i_sink + g_sink * (v - VREF_V)
 
+    conversions = [conversion_events(table, trip_v, half_supply) for table in (short, long)]
     moved = []
-    conversions = []
-    for table in (short, long):
-        events = conversion_events(table, trip_v, half_supply)
-        given = window_charge(table["time"], table["v(cap)"], source_current, events["gate_on"], events["gate_off"])
-        taken = window_charge(table["time"], table["v(cap)"], sink_current, events["sink_on"], events["cap_falls"])
+    for table, times in zip((short, long), conversions):
+        given = window_charge(table["time"], table["v(cap)"], source_current, times["gate_on"], times["gate_off"])
+        taken = window_charge(table["time"], table["v(cap)"], sink_current, times["sink_on"], times["cap_falls"])
         moved.append((given, taken))
-        conversions.append((table, events))
     (given_short, taken_short), (given_long, taken_long) = moved
+    events = conversions[1]
     if not given_long - given_short > 0 or not taken_long - taken_short > 0:
         raise MeasurementError("the long conversion moves no more charge than the short one")
     ratio = (taken_long - taken_short) / (given_long - given_short)
@@ -209,7 +206,7 @@ def core_parameters(short, long, currents, trip_v, half_supply):
     # discharge from the charged level would. Take the level that gives the measured discharge
     # time, less the charged level, as the model's step at the stop (mean of both conversions).
     steps = []
-    for table, times in conversions:
+    for times in conversions:
         peak = charged_level(rest, times["gate_off"] - times["gate_on"], c_charge, i_source, g_source)
         start = discharge_start(times["cap_falls"] - times["sink_on"], trip_v, c_discharge, i_sink, g_sink)
         steps.append(start - peak)

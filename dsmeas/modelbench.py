@@ -16,8 +16,8 @@ from dsmeas.frames import assign
 from dsmeas.model import (PRESET_V, VREF_V, core_parameters, format_parameters, source_and_sink, static_trip,
                           window_parameters)
 from dsmeas.oplog import check_log
-from dsmeas.post import jitter_estimate, read_named
-from dsmeas.schedule import CLOCK_PERIOD_S, Frame, convert_frames, edge_time
+from dsmeas.post import environment_float, jitter_estimate, read_named, read_rows
+from dsmeas.schedule import CLOCK_PERIOD_S, FRAME_PITCH, Frame, convert_frames, edge_time
 from dsmeas.spicerun import ROOT, run_deck, signoff_paths
 from dsmeas.timeout import LAST_SAMPLE_CLOCK
 from dsmeas.wave import read_table
@@ -76,6 +76,16 @@ def report_parameters(values):
     print(f"comparator_offset_mv = {values['offset'] * 1e3:.3f}")
 
 
+def write_parameters(folder, values, bench):
+    """Report the parameters and write the model's file for them, returning its path."""
+    report_parameters(values)
+    corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
+    kept = {name: value for name, value in values.items() if name != "stop_steps"}
+    path = folder / "ds_model.params"
+    path.write_text(format_parameters(kept, f"written by the {bench} bench at {corner}"))
+    return path
+
+
 def icarus(folder, testbench, image, plusargs, timeout_s=1200):
     """Compile a testbench with the model and the sequencer, run it and return its output lines."""
     for tool in ("iverilog", "vvp"):
@@ -94,9 +104,10 @@ def icarus(folder, testbench, image, plusargs, timeout_s=1200):
                              timeout=timeout_s)
     except subprocess.TimeoutExpired as error:
         raise MeasurementError(f"{top} ran longer than {timeout_s} s") from error
-    (Path(folder) / f"{top}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
-        raise MeasurementError(f"{top} failed: {(run.stdout + run.stderr).strip()[-400:]}")
+    output = run.stdout + run.stderr
+    (Path(folder) / f"{top}.log").write_text(output)
+    if run.returncode != 0 or "FATAL" in output:
+        raise MeasurementError(f"{top} failed: {output.strip()[-400:]}")
     return run.stdout.splitlines()
 
 
@@ -148,10 +159,7 @@ def assign_codes(frames, events):
 
 def model(folder, header, netlist, half_supply):
     values = block_parameters(folder, header, netlist, half_supply)
-    report_parameters(values)
-    values.pop("stop_steps")
-    parameters = folder / "ds_model.params"
-    parameters.write_text(format_parameters(values, f"written by the model bench at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}"))
+    parameters = write_parameters(folder, values, "model")
     plusargs = [f"+ds_params={parameters}"]
 
     # Model over the 21 intervals of the stretch bench
@@ -163,7 +171,7 @@ def model(folder, header, netlist, half_supply):
     # Model and sequencer over the 16 intervals of the convert bench, then the top of the range
     frames = convert_frames()
     top = values["arming_delay"] + 4e-9 - 1e-12
-    last = frames[-1].edge + 26
+    last = frames[-1].edge + FRAME_PITCH
     frames.append(Frame("top", top, last))
     write_photons(folder / "model_photons.txt", frames)
     codes, trips = frame_events(icarus(folder, "model_frames.sv", "model_frames.vvp",
@@ -182,9 +190,7 @@ def model(folder, header, netlist, half_supply):
 
     # Transistors over the same 21 intervals
     check_log(run_deck("stretch", folder, header, netlist), analyses=21)
-    rows = np.loadtxt(folder / "stretch.dat", ndmin=2)
-    if rows.shape != (21, 3):
-        raise MeasurementError(f"stretch.dat holds {rows.shape} values, expected 21 rows of 3")
+    rows = read_rows(folder / "stretch.dat", 3, 21)
     k_transistors, inl_transistors = stretch_fit(rows[:, 0], rows[:, 2])
 
     print(f"model codes: {' '.join(str(code) for code in main_codes)}")
@@ -232,10 +238,7 @@ def density(folder, header, netlist, half_supply):
     # Jitter from the noise analyses of the jitter bench
     check_log(run_deck("jitter", folder, header, netlist), analyses=4, marker="No. of Data Rows")
     values["jitter_rms"] = jitter_estimate(folder)
-    report_parameters(values)
-    values.pop("stop_steps")
-    parameters = folder / "ds_model.params"
-    parameters.write_text(format_parameters(values, f"written by the density bench at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}"))
+    parameters = write_parameters(folder, values, "density")
 
     # Convert seeded photons that fall uniformly over four clock periods
     frames = density_frames(DENSITY_COUNT)
@@ -263,10 +266,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         folder, header, netlist = signoff_paths()
-        vddd = os.environ.get("SIGNOFF_VDDD")
-        if not vddd:
-            raise MeasurementError("SIGNOFF_VDDD is not set")
-        half_supply = float(vddd) / 2
+        half_supply = environment_float("SIGNOFF_VDDD") / 2
         if arguments.bench == "model":
             model(folder, header, netlist, half_supply)
         else:

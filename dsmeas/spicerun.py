@@ -76,10 +76,10 @@ def run_deck(name, folder, header, netlist, timeout_s=1200):
         raise MeasurementError(f"{name} ran longer than {timeout_s} s") from error
     except FileNotFoundError as error:
         raise MeasurementError("ngspice is not on the PATH") from error
-    log.write_text(result.stdout + result.stderr)
+    output = result.stdout + result.stderr
+    log.write_text(output)
     if result.returncode != 0:
         raise MeasurementError(f"{name} failed with exit code {result.returncode}, see {log}")
-    output = result.stdout + result.stderr
     for pattern in (r"^\s*error\b", r"could not find", r"unknown subckt", r"no such vector"):
         match = re.search(pattern, output, re.IGNORECASE | re.MULTILINE)
         if match:
