@@ -39,9 +39,10 @@ Vdsat. Every figure below comes from `.ci/run` (`make test`, which runs
 `signoff run --release` on `signoff/demi_stretch.toml` and `signoff/ds_core.toml`) in a fresh
 clone of commit 3ace9ff, on 8 cores, from the bench named in the last column. That run took
 21 minutes, and a run on 5baf331, which has the same circuits, model and benches, gave the same
-figures in 26.5 minutes, before the history bench's rows were moved ahead. A last run on
-e492892, whose changes after 3ace9ff are a bench's printout and documents, gave the same
-figures for both configurations in 25 minutes. It ended SIGNOFF OPEN for demi_stretch, open only on the row
+figures in 26.5 minutes, before the history bench's rows were moved ahead. Later runs on
+e492892 (a bench's printout and documents changed) and on 0df9e4d (the model benches'
+measurement code tidied, with the same printed figures) gave the same figures for both
+configurations in 25 and 24.5 minutes. It ended SIGNOFF OPEN for demi_stretch, open only on the row
 `timeout_margin_slow_hot`, which is recorded as out of reach, and SIGNOFF PASS for ds_core.
 The corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C).
 
