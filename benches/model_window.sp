@@ -1,10 +1,22 @@
 Demi-stretch model parameters of the timing window
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/circuits/ds_core.spice
 .include $ROOT/circuits/ds_drive.spice
+.include $ROOT/circuits/ds_arm_delay.spice
 .include $ROOT/circuits/ds_window.spice
+.include $ROOT/benches/references.inc
 
 .param tphoton=3n
-vddd vddd 0 {vddd}
+
+* core for the arming delay's bias, switches at rest
+xcore vdda 0 iref vref cap core_src_cap_b core_src_dump_b core_snk_cap core_snk_dump core_rst core_rst_b
++ vcmp_p vcmp_n ds_core
+vsource_cap core_src_cap_b 0 {vdd}
+vsource_dump core_src_dump_b 0 0
+vsink_cap core_snk_cap 0 0
+vsink_dump core_snk_dump 0 {vdd}
+vreset core_rst 0 {vdd}
+vreset_b core_rst_b 0 0
 
 * clock, arm and photon through 50 Ohm
 vclock clock_source 0 pulse(0 {vddd} 2n 100p 100p 1.9n 4n)
@@ -15,7 +27,7 @@ vphoton photon_source 0 pwl(0 0 {tphoton} 0 {tphoton+0.1n} {vddd} {tphoton+1n} {
 rphoton photon_source photon 50
 
 * window with its driver and the logic's input as loads
-xwindow vddd 0 photon clk arm charge discharge stopped ds_window
+xwindow vddd 0 iref photon clk arm charge discharge stopped ds_window
 xdrive vddd 0 charge discharge 0 0 src_cap_b src_dump_b snk_cap snk_dump rst rst_b comp ds_drive
 cw_src_cap_b src_cap_b 0 8f
 cw_src_dump_b src_dump_b 0 8f

@@ -3,6 +3,7 @@ Demi-stretch bias start-up under three supply ramps
 .include $ROOT/circuits/ds_core.spice
 .include $ROOT/circuits/ds_comparator.spice
 .include $ROOT/circuits/ds_drive.spice
+.include $ROOT/circuits/ds_arm_delay.spice
 
 .subckt powerup_copy comp ramp=10n
 
@@ -40,6 +41,9 @@ cw_rst_b rst_b 0 8f
 cw_cmp_out cmp_out 0 5f
 cw_cap cap 0 3f
 
+* arming delay stage of the window, its flag low
+xarm_delay vddd 0 iref 0 arm_flag_late ds_arm_delay
+
 * synchroniser flop as the load of comp
 xload comp vddd 0 0 vddd vddd comp_q sky130_fd_sc_hd__dfxtp_1
 .ends powerup_copy
@@ -54,15 +58,15 @@ set num_threads=1
 option klu
 set wr_singlescale
 set wr_vecnames
-save v(xfast.iref) v(xfast.xcore.vbnc) v(xfast.xcore.vbp) v(xfast.xcore.vbpc) v(xfast.vcmp_p) v(xfast.vcmp_n)
-save v(xmedium.iref) v(xmedium.xcore.vbnc) v(xmedium.xcore.vbp) v(xmedium.xcore.vbpc) v(xmedium.vcmp_p) v(xmedium.vcmp_n)
-save v(xslow.iref) v(xslow.xcore.vbnc) v(xslow.xcore.vbp) v(xslow.xcore.vbpc) v(xslow.vcmp_p) v(xslow.vcmp_n)
+save v(xfast.iref) v(xfast.xcore.vbnc) v(xfast.xcore.vbp) v(xfast.xcore.vbpc) v(xfast.vcmp_p) v(xfast.vcmp_n) v(xfast.xarm_delay.nbias)
+save v(xmedium.iref) v(xmedium.xcore.vbnc) v(xmedium.xcore.vbp) v(xmedium.xcore.vbpc) v(xmedium.vcmp_p) v(xmedium.vcmp_n) v(xmedium.xarm_delay.nbias)
+save v(xslow.iref) v(xslow.xcore.vbnc) v(xslow.xcore.vbp) v(xslow.xcore.vbpc) v(xslow.vcmp_p) v(xslow.vcmp_n) v(xslow.xarm_delay.nbias)
 save v(fast_comp) v(medium_comp) v(slow_comp)
 * Let the step grow to 100 ns once the ramps are over, because the slow ramp alone spans 100 us.
 tran 10n 140u 0 100n
-wrdata bias.dat v(xfast.iref) v(xfast.xcore.vbnc) v(xfast.xcore.vbp) v(xfast.xcore.vbpc) v(xfast.vcmp_p) v(xfast.vcmp_n)
-+ v(xmedium.iref) v(xmedium.xcore.vbnc) v(xmedium.xcore.vbp) v(xmedium.xcore.vbpc) v(xmedium.vcmp_p) v(xmedium.vcmp_n)
-+ v(xslow.iref) v(xslow.xcore.vbnc) v(xslow.xcore.vbp) v(xslow.xcore.vbpc) v(xslow.vcmp_p) v(xslow.vcmp_n)
+wrdata bias.dat v(xfast.iref) v(xfast.xcore.vbnc) v(xfast.xcore.vbp) v(xfast.xcore.vbpc) v(xfast.vcmp_p) v(xfast.vcmp_n) v(xfast.xarm_delay.nbias)
++ v(xmedium.iref) v(xmedium.xcore.vbnc) v(xmedium.xcore.vbp) v(xmedium.xcore.vbpc) v(xmedium.vcmp_p) v(xmedium.vcmp_n) v(xmedium.xarm_delay.nbias)
++ v(xslow.iref) v(xslow.xcore.vbnc) v(xslow.xcore.vbp) v(xslow.xcore.vbpc) v(xslow.vcmp_p) v(xslow.vcmp_n) v(xslow.xarm_delay.nbias)
 + v(fast_comp) v(medium_comp) v(slow_comp)
 .endc
 .end

@@ -39,19 +39,30 @@ xload comp vddd 0 0 vddd vddd comp_q sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 option klu
-save v(src_cap_b) v(comp) v(cap)
+save v(src_cap_b) v(comp) v(cap) v(vddd)
+op
+let supply = v(vddd)
+set supply = "$&supply"
+* Tighten reltol rather than the step. 100 ps steps at reltol 1e-4 land within 5 ps of 10 ps
+* steps, in a third of the time of 20 ps steps.
+option reltol=1e-4
+* end each run when the comparator falls
+stop when v(comp) < 0.9
+setplot const
 let count = 21
 let index = 0
 shell rm -f stretch.dat
 while index < count
+  * Alter the commands in place, because alterparam and reset would read the netlist again
   let interval = 0.3e-9 + index * 0.2e-9
+  let start_low = 4.95e-9
+  let start_high = 5.05e-9
+  let stop_low = 5e-9 + interval - 0.05e-9
+  let stop_high = stop_low + 0.1e-9
+  alter @vcharge[pwl] = [ 0 0 $&start_low 0 $&start_high $supply $&stop_low $supply $&stop_high 0 ]
+  alter @vdischarge[pwl] = [ 0 0 $&stop_low 0 $&stop_high $supply ]
   * End off the nanosecond grid, where ngspice stalls on a 1e-23 s last step
   let tstop = 5e-9 + 15 * interval + 20.013e-9
-  alterparam tint = $&interval
-  reset
-  * Tighten reltol rather than the step, after the reset, which restores the default. 100 ps
-  * steps at reltol 1e-4 land within 5 ps of 10 ps steps, in a third of the time of 20 ps steps.
-  option reltol=1e-4
   tran 100p $&tstop
   meas tran gate_on when v(src_cap_b)=0.9 fall=1
   meas tran gate_off when v(src_cap_b)=0.9 rise=1
@@ -59,6 +70,7 @@ while index < count
   let stretched = trip - (5e-9 + interval)
   let gate = gate_off - gate_on
   echo "$&interval $&gate $&stretched" >> stretch.dat
+  setplot const
   let index = index + 1
 end
 .endc

@@ -3,10 +3,11 @@ Demi-stretch margin to the timeout at the top of the range
 .include $ROOT/circuits/ds_core.spice
 .include $ROOT/circuits/ds_comparator.spice
 .include $ROOT/circuits/ds_drive.spice
+.include $ROOT/circuits/ds_arm_delay.spice
 .include $ROOT/circuits/ds_window.spice
 .include $ROOT/benches/references.inc
 
-* 4 ns plus the arming delay, which the control section measures first
+* the control section sets the photon and the charge window of the top of the range
 .param tint=4.6n
 .param tphoton=3n
 .param tedge=100p
@@ -39,13 +40,15 @@ xload comp vddd 0 0 vddd vddd comp_q sky130_fd_sc_hd__dfxtp_1
 * clock to stop delay of the window
 * A second window with its own driver load times the path from the stop clock edge to DISCHARGE,
 * which the converter adds ahead of the bench command above.
-vclock clock_source 0 pulse(0 {vddd} 2n 100p 100p 1.9n 4n)
+* The clock stops low after its third edge, because only the window's runs use it, and its
+* edges would otherwise set the time step of the long conversion.
+vclock clock_source 0 pulse(0 {vddd} 2n 100p 100p 1.9n 4n 3)
 rclock clock_source clk 50
 varm arm_source 0 pwl(0 0 1n 0 1.1n {vddd})
 rarm arm_source arm 50
 vphoton photon_source 0 pwl(0 0 {tphoton} 0 {tphoton+0.1n} {vddd} {tphoton+1n} {vddd} {tphoton+1.1n} 0)
 rphoton photon_source photon 50
-xwindow vddd 0 photon clk arm window_charge window_discharge stopped ds_window
+xwindow vddd 0 iref photon clk arm window_charge window_discharge stopped ds_window
 xwindow_load vddd 0 window_charge window_discharge 0 0 load_src_cap_b load_src_dump_b load_snk_cap
 + load_snk_dump load_rst load_rst_b load_comp ds_drive
 xstopped_load stopped 0 0 vddd vddd stopped_load sky130_fd_sc_hd__buf_1
@@ -56,22 +59,27 @@ option klu
 save v(cap) v(comp) v(clk) v(window_discharge) v(discharge) v(vddd) v(stopped)
 op
 let half = v(vddd) / 2
+let supply = v(vddd)
 set half_supply = "$&half"
+set supply = "$&supply"
 
 * find the arming delay: the shortest photon lead on the 6.05 ns clock edge that still stops there
-* Six halvings of 0.1 to 0.9 ns leave 12.5 ps. The stop flop settles by 7.1 ns at the slowest
-* corner, so each trial ends at 7.5 ns.
+* Six halvings of 0.22 to 0.44 ns leave 3.4 ps. The stop settles by 7.0 ns at the slowest
+* corner, so each trial ends at 7.5 ns. The photon source is altered in place rather than
+* through alterparam and reset, which would read the netlist again for every trial.
 setplot const
-let search_low = 0.1e-9
-let search_high = 0.9e-9
+let search_low = 0.22e-9
+let search_high = 0.44e-9
 let caught = search_high
 let missed = search_low
 let step = 0
 while step < 6
   let lead = (caught + missed) / 2
   let photon_start = 6.0e-9 - lead
-  alterparam tphoton = $&photon_start
-  reset
+  let photon_top = photon_start + 0.1e-9
+  let photon_end = photon_start + 1e-9
+  let photon_low = photon_start + 1.1e-9
+  alter @vphoton[pwl] = [ 0 0 $&photon_start 0 $&photon_top $supply $&photon_end $supply $&photon_low 0 ]
   tran 20p 7.513n
   if v(stopped)[length(v(stopped)) - 1] > $half_supply
     let caught = lead
@@ -85,25 +93,33 @@ echo "search_high $&search_high" >> timeout.dat
 echo "arming_missed $&missed" >> timeout.dat
 echo "arming_delay $&caught" >> timeout.dat
 
-* convert the top of the range, 4 ns plus that delay
-* At the top of the range the stop flop's input settles about 2 ns before its edge, so the
-* window photon leads by 2 ns more than the arming delay. A photon on the boundary found above
-* would leave the flop metastable and the clock-to-stop delay slow.
-let interval = 4e-9 + caught
+* time the window from the clock edge to DISCHARGE with a photon that has long settled
+* A photon on the boundary found above would leave the decision latch resolving and the stop late.
 let photon_start = 6.0e-9 - caught - 2e-9
-alterparam tint = $&interval
-alterparam tphoton = $&photon_start
-reset
-option reltol=1e-4
-tran 100p 90.013n
-let half = v(vddd)[0] / 2
-meas tran clock_edge when v(clk)=$&half rise=2
-meas tran window_stop when v(window_discharge)=$&half rise=1
-meas tran stop_command when v(discharge)=$&half rise=1
-meas tran trip when v(comp)=$&half fall=1
-meas tran cap_peak max v(cap)
+let photon_top = photon_start + 0.1e-9
+let photon_end = photon_start + 1e-9
+let photon_low = photon_start + 1.1e-9
+alter @vphoton[pwl] = [ 0 0 $&photon_start 0 $&photon_top $supply $&photon_end $supply $&photon_low 0 ]
+tran 20p 7.513n
+meas tran clock_edge when v(clk)=$half_supply rise=2
+meas tran window_stop when v(window_discharge)=$half_supply rise=1
 echo "clock_edge $&clock_edge" >> timeout.dat
 echo "window_stop $&window_stop" >> timeout.dat
+
+* convert the top of the range, 4 ns plus that delay, from bench edges
+* A reltol of 3e-4 moves the comparator's fall by about 30 ps from a run at 1e-4, in half the time.
+let start_low = 4.95e-9
+let start_high = 5.05e-9
+let stop_low = 5e-9 + 4e-9 + caught - 0.05e-9
+let stop_high = stop_low + 0.1e-9
+alter @vcharge[pwl] = [ 0 0 $&start_low 0 $&start_high $supply $&stop_low $supply $&stop_high 0 ]
+alter @vdischarge[pwl] = [ 0 0 $&stop_low 0 $&stop_high $supply ]
+option reltol=3e-4
+stop when v(comp) < $half_supply
+tran 100p 90.013n
+meas tran stop_command when v(discharge)=$half_supply rise=1
+meas tran trip when v(comp)=$half_supply fall=1
+meas tran cap_peak max v(cap)
 echo "stop_command $&stop_command" >> timeout.dat
 echo "trip $&trip" >> timeout.dat
 echo "cap_peak $&cap_peak" >> timeout.dat

@@ -1,6 +1,7 @@
 * Demi-stretch converter
 .include circuits/ds_core.spice
 .include circuits/ds_comparator.spice
+.include circuits/ds_arm_delay.spice
 .include circuits/ds_window.spice
 .include circuits/ds_drive.spice
 
@@ -11,7 +12,7 @@ xcore VDDA VSSA IREF VREF CAP SRC_CAP_B SRC_DUMP_B SNK_CAP SNK_DUMP RST RST_B VC
 xcomparator VDDA VSSA CAP VREF VCMP_P VCMP_N CMP_OUT ds_comparator
 
 * timing window and switch drivers
-xwindow VDDD VSSD PHOTON CLK ARM CHARGE DISCHARGE STOPPED ds_window
+xwindow VDDD VSSD IREF PHOTON CLK ARM CHARGE DISCHARGE STOPPED ds_window
 xdrive VDDD VSSD CHARGE DISCHARGE RESET_CAP CMP_OUT SRC_CAP_B SRC_DUMP_B SNK_CAP SNK_DUMP RST RST_B COMP ds_drive
 
 * routes from the drivers to the core

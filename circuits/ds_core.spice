@@ -9,6 +9,6 @@
 * The IREF pin is the VBN line.
 XBIAS VDDA VSSA IREF VBNC VBP VBPC VCMP_P VCMP_N ds_bias
 XSRC VDDA VSSA VBP VBPC CAP SRC_CAP_B SRC_DUMP_B ds_source
-XSNK VDDA VSSA IREF VBNC CAP SNK_CAP SNK_DUMP ds_sink
+XSNK VDDA VSSA IREF VBNC VCMP_P CAP SNK_CAP SNK_DUMP ds_sink
 XCAP VDDA VSSA CAP VREF RST RST_B ds_cap
 .ends ds_core

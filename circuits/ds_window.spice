@@ -1,44 +1,79 @@
 * Photon timing window
-.subckt ds_window VDDD VSSD PHOTON CLK ARM CHARGE DISCHARGE STOPPED
+.subckt ds_window VDDD VSSD VBN PHOTON CLK ARM CHARGE DISCHARGE STOPPED
 
 * tie inputs high
 Xtie VSSD VSSD VDDD VDDD high_tie low_tie sky130_fd_sc_hd__conb_1
 
-* buffer the photon
-Xphoton_buffer PHOTON VSSD VSSD VDDD VDDD photon_clock sky130_fd_sc_hd__buf_2 $ fast edge shortens the arming delay
+* pulse on the photon edge
+* A photon that rose before ARM makes no pulse, so it is ignored.
+Xpulse_delay0 PHOTON VSSD VSSD VDDD VDDD pulse_delay0 sky130_fd_sc_hd__inv_1
+Xpulse_delay1 pulse_delay0 VSSD VSSD VDDD VDDD pulse_delay1 sky130_fd_sc_hd__inv_1
+Xpulse_delay2 pulse_delay1 VSSD VSSD VDDD VDDD pulse_delay2 sky130_fd_sc_hd__inv_1
+Xpulse_delay3 pulse_delay2 VSSD VSSD VDDD VDDD pulse_delay3 sky130_fd_sc_hd__inv_1
+Xpulse_delay4 pulse_delay3 VSSD VSSD VDDD VDDD pulse_delay4 sky130_fd_sc_hd__inv_1
+Xset PHOTON pulse_delay4 VSSD VSSD VDDD VDDD set_b sky130_fd_sc_hd__nand2_1
 
-* catch the photon and set the arming flag
-* Both flops take the same photon edge, so a photon that lands on the rising ARM edge sets both or neither.
-Xseen photon_clock high_tie ARM VSSD VSSD VDDD VDDD seen sky130_fd_sc_hd__dfrtp_1
-Xflag photon_clock high_tie ARM VSSD VSSD VDDD VDDD flag sky130_fd_sc_hd__dfrtp_1
+* hold the flag until ARM falls
+* One flag starts the charge and feeds the decision, so a photon on the ARM edge does both or neither.
+Xflag set_b flag_b VSSD VSSD VDDD VDDD flag sky130_fd_sc_hd__nand2_2
+Xflag_hold flag ARM VSSD VSSD VDDD VDDD flag_b sky130_fd_sc_hd__nand2_1
 
-* delay the start
-* These stages repeat the clock chain and the A_N inverter of and3b to keep the start and stop delays equal over corners.
-Xseen_delay0 seen VSSD VSSD VDDD VDDD seen_mid sky130_fd_sc_hd__clkbuf_1
-Xseen_delay1 seen_mid VSSD VSSD VDDD VDDD seen_later sky130_fd_sc_hd__clkbuf_2
-Xseen_delay2 seen_later VSSD VSSD VDDD VDDD seen_late sky130_fd_sc_hd__buf_1
+* delay the flag by a current from the bias
+* Two kit inverters square the stage's slow edge, which would hold the decision latch near its
+* balance point for longer.
+Xarm_delay VDDD VSSD VBN flag flag_slow ds_arm_delay
+Xsquare0 flag_slow VSSD VSSD VDDD VDDD flag_late_b sky130_fd_sc_hd__inv_1
+Xsquare1 flag_late_b VSSD VSSD VDDD VDDD flag_late sky130_fd_sc_hd__inv_2
 
-* buffer the clock
-* The clock chain delays the stop flop to bring the arming delay down to its target, because the flag path alone is longer.
-Xclock_buffer0 CLK VSSD VSSD VDDD VDDD clock_early sky130_fd_sc_hd__clkbuf_1
-Xclock_buffer1 clock_early VSSD VSSD VDDD VDDD clock_mid sky130_fd_sc_hd__clkbuf_1
-Xclock_buffer2 clock_mid VSSD VSSD VDDD VDDD clock_fast sky130_fd_sc_hd__clkbuf_2 $ latch and flop clocks
+* time the decision by the same gates as the flag
+Xclock_set CLK high_tie VSSD VSSD VDDD VDDD clock_set_b sky130_fd_sc_hd__nand2_1
+Xclock_flag clock_set_b high_tie VSSD VSSD VDDD VDDD clock_flag sky130_fd_sc_hd__nand2_1
+Xclock_node clock_flag VSSD VSSD VDDD VDDD clock_node_b sky130_fd_sc_hd__inv_1
+Xclock_late clock_node_b VSSD VSSD VDDD VDDD clock_latch sky130_fd_sc_hd__inv_1
+Xclock_trim clock_node_b VSSD VSSD VDDD VDDD clock_spare sky130_fd_sc_hd__inv_2 $ load that sets the arming delay
 
-* decide and stop
-Xdecide flag clock_fast VSSD VSSD VDDD VDDD decision sky130_fd_sc_hd__dlxtn_1
-Xstop clock_fast decision ARM VSSD VSSD VDDD VDDD stop sky130_fd_sc_hd__dfrtp_1
+* decide while the clock is low
+* The flag only rises, so a set-reset latch that passes it while the clock is low is enough.
+* Two nand delays resolve it, against about 0.5 ns for the kit latch at the slow corners.
+Xclock_open clock_latch VSSD VSSD VDDD VDDD clock_open sky130_fd_sc_hd__inv_1
+Xdecide_set flag_late clock_open VSSD VSSD VDDD VDDD decide_b sky130_fd_sc_hd__nand2_1
+Xdecide decide_b decision_b VSSD VSSD VDDD VDDD decision sky130_fd_sc_hd__nand2_1
+Xdecide_hold decision ARM VSSD VSSD VDDD VDDD decision_b sky130_fd_sc_hd__nand2_1
+
+* give the decision time to resolve
+Xallow0 clock_latch VSSD VSSD VDDD VDDD clock_allow0 sky130_fd_sc_hd__buf_1
+Xallow1 clock_allow0 VSSD VSSD VDDD VDDD clock_allow1 sky130_fd_sc_hd__buf_1
+Xallow2 clock_allow1 VSSD VSSD VDDD VDDD clock_stop sky130_fd_sc_hd__buf_1
+
+* stop on the delayed clock edge and hold until ARM falls
+* The clock edge passes only while the latch is closed, so only a decision still resolving
+* when the delayed edge comes can move the stop.
+Xstop decision clock_latch clock_stop stop ARM VSSD VSSD VDDD VDDD stop_b sky130_fd_sc_hd__a32oi_1
+Xstop_level stop_b VSSD VSSD VDDD VDDD stop sky130_fd_sc_hd__inv_1
+
+* delay the start by the same cells as the stop
+Xstart_node flag VSSD VSSD VDDD VDDD start_node_b sky130_fd_sc_hd__inv_1
+Xstart_late start_node_b VSSD VSSD VDDD VDDD start_latch sky130_fd_sc_hd__inv_1
+Xstart_allow0 start_latch VSSD VSSD VDDD VDDD start_allow0 sky130_fd_sc_hd__buf_1
+Xstart_allow1 start_allow0 VSSD VSSD VDDD VDDD start_allow1 sky130_fd_sc_hd__buf_1
+Xstart_allow2 start_allow1 VSSD VSSD VDDD VDDD start_allow2 sky130_fd_sc_hd__buf_1
+Xstart_trim start_allow2 VSSD VSSD VDDD VDDD start_stop sky130_fd_sc_hd__buf_1 $ evens the start with the stop
+Xstart high_tie high_tie start_stop low_tie low_tie VSSD VSSD VDDD VDDD start_b sky130_fd_sc_hd__a32oi_1
+Xstart_level start_b VSSD VSSD VDDD VDDD seen_late sky130_fd_sc_hd__inv_1
+Xstart_spare seen_late VSSD VSSD VDDD VDDD start_spare sky130_fd_sc_hd__inv_1 $ load that evens the start with the stop
 
 * drive the outputs
 * Gate CHARGE with ARM as well, because seen_late lags the reset and would leave a pulse on CHARGE when ARM falls.
-Xcharge stop seen_late ARM VSSD VSSD VDDD VDDD CHARGE sky130_fd_sc_hd__and3b_2  $ drives two tap chains
-Xdischarge stop ARM VSSD VSSD VDDD VDDD DISCHARGE sky130_fd_sc_hd__and2_2
-Xstopped stop VSSD VSSD VDDD VDDD STOPPED sky130_fd_sc_hd__buf_2          $ wire to the logic
+Xcharge stop_b seen_late ARM VSSD VSSD VDDD VDDD CHARGE sky130_fd_sc_hd__and3_2  $ drives two tap chains
+Xarm_low ARM VSSD VSSD VDDD VDDD arm_b sky130_fd_sc_hd__inv_1
+Xdischarge stop_b arm_b VSSD VSSD VDDD VDDD DISCHARGE sky130_fd_sc_hd__nor2_2
+Xstopped stop ARM VSSD VSSD VDDD VDDD STOPPED sky130_fd_sc_hd__and2_2        $ wire to the logic
 
 * add wire load
 cw_charge CHARGE VSSD 3f
 cw_discharge DISCHARGE VSSD 3f
-cw_seen seen VSSD 1f
+cw_flag flag VSSD 2f
 cw_stop stop VSSD 2f
-cw_photon photon_clock VSSD 2f
-cw_clock clock_fast VSSD 3f
+cw_photon PHOTON VSSD 2f
+cw_clock clock_latch VSSD 3f
 .ends

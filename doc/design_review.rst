@@ -262,3 +262,59 @@ the three corners (``signoff sim``), before the whole sign-off run.
      - None. The sequencer is in the done step by then and ignores ``stopped``.
      - ``logic`` bench: a stop on the 254th armed clock converts, and the armed timeout
        closes its frame (row ``logic_bench``). A stop on the 255th clock itself is not run.
+
+Review of the window's decision path
+------------------------------------
+
+The plan for the window's decision path, the comparator within its budget and fine mode was
+reviewed by reading and arithmetic, and the crossings of the specification's ranges were read
+against the locked corners. The rows below belong to the window's decision path. The rows of
+the comparator and of fine mode (R22 to R26) are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R19
+     - An arming delay built of kit gate delays runs from 0.225 ns at ff_hot to 0.575 ns at
+       ss_cold, so the converted range at the slow corners is 0.55 to 4.58 ns and the longest
+       stretched interval 64.8 ns, against the specification's 0.3 to 4.3 ns and 61 ns.
+     - fails a row at a crossing
+     - Most of the arming delay comes from ``ds_arm_delay``, a current of about 55 uA copied
+       from the IREF line through two mirrors, which discharges a small MIM and its detector
+       from VDDD. The clock path to the decision repeats the flag path's gates, so the gate
+       delays cancel to first order.
+     - ``timeout`` bench: ``arming_delay`` (0.25 to 0.40 ns) at every locked corner,
+       ``arming_delay_slow_hot`` at ss, 1.62 V, 85 C and ``arming_delay_fast_low`` at ff,
+       1.62 V, -20 C; the README's table of the crossings.
+   * - R20
+     - With a 3 ns comparator the margin to the timeout at ss, 1.62 V and 85 C is still about
+       2.5 ns against one clock, and the comparator's absolute delay was budgeted where only
+       its change over the sweep matters.
+     - fails a row
+     - The shorter arming delay takes about 2.4 ns of stretched time off the top of the range
+       there. At 1.98 V and 85 C the margin was 1.23 ns, because the sink's dump follower
+       from VDDA made the step of CAP at the stop grow with the supply. The dump is now held
+       by a low-Vt PMOS follower near the bottom of CAP's range. A synchroniser that decides
+       one clock sooner was weighed and rejected for its mean time between failures
+       (``doc/failures.rst``).
+     - ``timeout`` bench: ``timeout_margin_slow_hot``, ``timeout_margin_slow_hot_samples``
+       (30 samples), ``timeout_margin_slow_high_hot`` at ss, 1.98 V, 85 C, the worst
+       crossing; ``power`` bench.
+   * - R21
+     - A photon just inside the arming boundary changes the stop flop's input right before
+       its clock, the flop resolves late and lengthens the charge, so the stretched time falls
+       as the interval grows across the boundary.
+     - fails a code at the range's edge
+     - The flag is decided by a set-reset latch while the clock is low. The stop comes from the
+       clock edge delayed by three buffers and gated by that latch, so only a decision still
+       resolving after the allowance can move it.
+     - ``boundary`` bench: ``boundary_monotonic`` at every locked corner and
+       ``boundary_monotonic_slow_hot`` (30 ps of stretched time); ``resolution`` bench:
+       ``late_decision_odds`` at ss, 1.62 V, 85 C. The window before this change gives a
+       fall of 77 ps at tt and 215 ps at ss, 1.62 V, 85 C in the same deck (run by hand).

@@ -315,6 +315,57 @@ Reset skew
    RST and RST_B were 58 ps apart at tt and 103 ps at ss_cold, one stage against two. RST
    goes through a ``nand2_2`` with one input tied high and RST_B through an ``inv_4``.
 
+Window's decision path
+----------------------
+
+These come from scratch decks of the window alone (biased from ``ds_bias``) at tt, at the
+locked corners and at the crossings, and from ``signoff sim`` runs of the project's benches
+named in each entry, none kept.
+
+Arming delay stage sharing charge with its tail
+   The first stage switched its 48 uA current source onto the timing node from a tail that
+   rested at ground. The node gave a third of its charge to the 27 fF of tail drains at once,
+   so the stage was mostly a gate delay (0.115 ns at ff_hot, 0.393 ns at ss_cold) and the
+   arming delay ran from 0.18 to 0.56 ns. The switch now sits under the current source, so the
+   node only loses charge through the current.
+
+Kit inverter as the detector
+   With the node ramping at about 2 V/ns, the kit ``inv_1`` took 110 to 330 ps past its trip
+   to switch, more at the slow corners, and the MIM's share of the delay was 59 ps/um2 at
+   ss_cold against 36 ps/um2 at ff_hot. The detector is a pair of standard-Vt devices of like
+   threshold, followed by two kit inverters that square its edge. The MIM stays at the
+   smallest size that DRC allows, and the clock path to the decision carries a matching load,
+   chosen by a fit of the arming delay over the locked corners and the crossings.
+
+Kit latch too slow to decide
+   The kit ``dlrtn_1`` takes 0.5 ns from D to Q at the slow corners. Behind an allowance of
+   two buffers the stop was still 67 ps late for a photon 10 ps inside the boundary at ss,
+   1.62 V, 85 C, and 200 ps late at 2 ps. A set-reset latch of two ``nand2_1`` resolves in two
+   gate delays. With the stage's slow edge squared before it and three buffers of allowance
+   the stop is on time from 2 ps inside the boundary and 22 ps late at 0.5 ps.
+
+Start and stop out of step
+   With the photon buffer removed from the flag path the charge interval at the switch gates
+   read 160 to 230 ps long. The start path repeats the stop path's cells, and an ``inv_4``
+   load on the start overshot by 70 to 200 ps. An ``inv_1`` load leaves 4 ps at tt, -6 ps at
+   ff_hot and -29 to +12 ps at ss, 1.62 V, 85 C.
+
+Timeout margin at 1.98 V and 85 C
+   With the new window the ``timeout`` bench gave 3.81 ns at ss, 1.62 V, 85 C and 1.23 ns at
+   ss, 1.98 V, 85 C (extracted core, two-flop synchroniser), where no row had looked before.
+   A synchroniser that decides one clock sooner gave 7.98 and 5.23 ns and left 1.42 ns of
+   slack after its flop at the flow's slow corner, but the ``resolution`` bench finds a
+   resolution time constant of 242 ps for the kit flop at ss_cold and 91 ps at ss, 1.62 V,
+   85 C, which puts the mean time between failures of 10,000 converters at 10 MS/s far below
+   1000 years. The sequencer keeps its two flops. The ``model`` bench then showed the cause:
+   the step of CAP at the stop was 9.1 mV at 1.62 V and 19.5 mV at 1.98 V (ss, 85 C), because
+   SNKOUT, about 8 fF, joins CAP from the sink's dump level, which a follower from VDDA held
+   near VDDA - 0.7 V. A low-Vt PMOS follower with its gate on VSSA holds the dump at 0.5 to
+   0.8 V. Sized w = 1, l = 1 it left 3.56 ns at ss, 1.98 V, 85 C, and w = 4, l = 1 left
+   4.12 ns with an INL of 0.46 % at ss, 1.62 V, 85 C (schematic core). At w = 4, l = 0.5 the
+   margins are 7.72 and 5.69 ns and the INL 0.33 % there, 0.37 % at tt and 0.51 % at ff_hot,
+   against 0.33 % at ff_hot with the old follower (schematic core).
+
 Model
 -----
 

@@ -10,6 +10,7 @@ import numpy as np
 from dsmeas import MeasurementError
 from dsmeas.armed import NAMES as ARMED_NAMES, armed_figures
 from dsmeas.arming import arming_boundary
+from dsmeas.boundary import measure as boundary_measure
 from dsmeas.codes import code_error, monotonic
 from dsmeas.core import measure as core_measure
 from dsmeas.fit import stretch_fit, stretch_intercept
@@ -19,6 +20,7 @@ from dsmeas.history import history_spread, stretched_times
 from dsmeas.jitter import BOLTZMANN, combine_rms, integrated_rms, window_charge_rms
 from dsmeas.oplog import check_log_file
 from dsmeas.powerup import BIAS_LINES, RAMPS_S, final_high, latest_settle, named_columns
+from dsmeas.resolution import measure as resolution_measure
 from dsmeas.schedule import CLOCK_PERIOD_S, POWER_PITCH, convert_frames, history_frames, power_frames
 from dsmeas.timeout import arming_search, timeout_margin
 from dsmeas.wave import read_table
@@ -282,6 +284,8 @@ def powerup(folder):
 BENCHES = {"stretch": stretch, "jitter": jitter, "convert": convert, "power": power,
            "headroom": headroom, "timeout": timeout, "armed": armed,
            "history": history, "powerup": powerup, "core": core_measure}
+BENCHES["boundary"] = boundary_measure
+BENCHES["resolution"] = resolution_measure
 
 
 def main(argv=None):

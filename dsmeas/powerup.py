@@ -7,7 +7,7 @@ from dsmeas import MeasurementError
 BAND_V = 1e-3
 # Supply ramp of each copy in benches/powerup.sp
 RAMPS_S = {"fast": 10e-9, "medium": 1e-6, "slow": 100e-6}
-BIAS_LINES = ("iref", "xcore.vbnc", "xcore.vbp", "xcore.vbpc", "vcmp_p", "vcmp_n")
+BIAS_LINES = ("iref", "xcore.vbnc", "xcore.vbp", "xcore.vbpc", "vcmp_p", "vcmp_n", "xarm_delay.nbias")
 # A line must stay inside its band for this long before the run ends.
 HOLD_S = 10e-6
 

@@ -18,7 +18,8 @@ DEVICES = {
     "source_switch": (2, 0.35, 1),         # XMPSW, XMPSD
     "source_dump": (4, 1, 1),              # ds_source XMND, low-Vt
     "sink_switch": (0.42, 0.15, 1),        # XMNSW, XMNSD
-    "sink_dump": (1, 1, 1),                # ds_sink XMND
+    "sink_dump": (4, 0.6, 1),              # ds_sink XMND, low-Vt
+    "sink_dump_bias": (2, 2, 1),           # XMNDB
     "reset_n": (3, 0.15, 1),               # ds_cap XMNR
     "reset_n_dummy": (1.5, 0.15, 1),       # XMNRD
     "reset_p": (2, 0.35, 1),               # ds_cap XMPR
@@ -474,6 +475,9 @@ def device_row(sheet, x, y, model, devices, below, above, supply, rails):
             # a local tap under each supply column keeps tall devices within latch-up reach
             tap(sheet, kind, middle - 300, y - DIFF_SPACE - TAP, middle + 300, y - DIFF_SPACE, supply)
             sheet.box("met1", middle - 145, strip.bottom, middle + 145, box.bottom, net)
+        elif way == "strip":
+            # a supply column inside a well of the other kind reaches the strip with no local tap
+            sheet.box("met1", middle - 145, strip.bottom, middle + 145, box.bottom, net)
         elif (way, net) in levels:
             level = levels[way, net]
             sheet.box("met1", middle - 145, min(level - 160, box.bottom), middle + 145, max(level + 160, box.top), net)
@@ -540,6 +544,36 @@ def source_stack(sheet, x, y):
     return rc_x + rc["width"] - x, w + 550 + sw + HEAD_GAP + HEAD, pins
 
 
+def sink_follower(sheet, x, y):
+    """XMND and its n-tap in the row, XMNDB over them in the same well"""
+    fw, fl, _ = size("sink_dump")
+    bw, bl, _ = size("sink_dump_bias")
+    with sheet.placed(x, y):
+        follower = mos(sheet, "pfet_lvt", fw, fl, ["SNKDUMP", "VSSA"], "VSSA", "top")
+    tap_x = x + follower["width"] + DIFF_SPACE
+    well_tap = tap(sheet, "n", tap_x, y, tap_x + TAP, y + fw, "VDDA")
+
+    # set XMNDB over the gate head and 0.4 um to the left, which centres the well between the
+    # NMOS neighbours of the row
+    bias_x, bias_y = x - 400, y + fw + HEAD_GAP + HEAD + 400
+    with sheet.placed(bias_x, bias_y):
+        bias = mos(sheet, "pfet", bw, bl, ["SNKDUMP", "VDDA"], "VCMP_P", "top")
+    sheet.box("nwell", bias_x - WELL, y - WELL, bias_x + bias["width"] + WELL, bias_y + bw + WELL)
+
+    # tie the gate to VSSA, join the dump columns beside the gate head and VDDA to the tap
+    bar, drain = follower["heads"][0], follower["columns"][1]
+    sheet.box("met1", bar.left, bar.bottom, drain.right, bar.top, "VSSA")
+    sheet.box("met1", drain.left, drain.top - 100, drain.right, bar.bottom, "VSSA")
+    low, high = follower["columns"][0], bias["columns"][0]
+    sheet.box("met1", high.left, low.top - 290, low.right, low.top, "SNKDUMP")
+    sheet.box("met1", high.left, low.top - 290, high.right, high.bottom, "SNKDUMP")
+    supply = bias["columns"][1]
+    sheet.box("met1", well_tap.left, well_tap.top - 100, supply.right, supply.bottom, "VDDA")
+    pins = [("SNKDUMP", low, "down"), ("VSSA", drain, "strip"), ("VDDA", well_tap, "down"),
+            ("VCMP_P", bias["heads"][0], "up")]
+    return tap_x + TAP - x, fw, pins
+
+
 def draw(sheet):
     array = nmos_array(sheet, 2000, 0)
     pair = pmos_pair(sheet, RIGHT + 1000, array["top"] + TAP)
@@ -585,10 +619,21 @@ def draw(sheet):
         ("sink_switch", ["CAP", "SNKOUT"], "SNK_CAP"),
         ("sink_switch", ["SNKOUT", "SNKDUMP"], "SNK_DUMP"),
         ("unit_cascode", ["SNKOUT", "SNKTAIL"], "VBNC"),
-        ("sink_dump", ["SNKDUMP", "VDDA"], "VDDA"),
+        sink_follower,
         ("source_dump", ["VSSA", "SRCDUMP"], "SRCDUMP", "nfet_lvt"),
     ], below, ["RST_B", "RST", "VBNC"], "VSSA", rails)
     strap(sheet, "met1", "VDDA", rails["VDDA"], pbias["bottom"], rails["VDDA"], pair["bottom"], 800)
+
+    # feed XMNDB's gate up a met3 line of its own from the PMOS bias row's VCMP_P track. A run to
+    # the channel line would lie beside VBNC and SNKTAIL for about 50 um.
+    diode = next(box for net, box, way in pbias["pins"] if net == "VCMP_P")
+    gate = next(box for net, box, way in nswitch["pins"] if net == "VCMP_P")
+    line_x, level = gate.center().x, pbias["levels"][("down", "VCMP_P")]
+    strap(sheet, "met2", "VCMP_P", diode.center().x, level, line_x, level, 300)
+    via2(sheet, line_x, level, "VCMP_P")
+    via(sheet, line_x, gate.center().y, "VCMP_P")
+    via2(sheet, line_x, gate.center().y, "VCMP_P")
+    strap(sheet, "met3", "VCMP_P", line_x, level, line_x, gate.center().y, 500)
 
     # bring VSSA up a met3 line from the bottom band to the upper NMOS row
     tie = nswitch["strip"].left + 300
@@ -600,7 +645,7 @@ def draw(sheet):
 
     # put the conversion capacitor beside the cluster, its top plate on the CAP line
     cw, cl = (nm(value) for value in DEVICES["conversion_cap"])
-    cx, cy = nswitch["right"] + 3000, pswitch["bottom"]
+    cx, cy = cluster + 21420, pswitch["bottom"]
     top_plate, plate = mim(sheet, cx, cy, cw, cl, "CAP", "VSSA")
     sheet.box("met4", sheet.lines["CAP"] - 250, cy + cl // 2 - 500, top_plate.left, cy + cl // 2 + 500, "CAP")
     via3(sheet, sheet.lines["CAP"], cy + cl // 2, "CAP")

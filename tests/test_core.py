@@ -7,6 +7,7 @@ import pytest
 
 from dsmeas import MeasurementError
 from dsmeas.core import REST_S, START_S, measure, read_windows, return_time
+from printed import figures
 
 CASES = Path(__file__).parent / "cases"
 WINDOWS = [0.3e-9 + index * 0.5e-9 for index in range(9)]
@@ -38,15 +39,6 @@ def write_run(folder, ratio, log=None, skip=None, offset=lambda index: 0.0):
     text = log if log is not None else (CASES / "log_converged.txt").read_text() * len(WINDOWS)
     (folder / "run.log").write_text(text)
     return folder
-
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            values[name] = float(value)
-    return values
 
 
 def test_ramp_of_fourteen_gives_fourteen(tmp_path, capsys):
