@@ -64,16 +64,17 @@ set half_supply = "$&half"
 set supply = "$&supply"
 
 * find the arming delay: the shortest photon lead on the 6.05 ns clock edge that still stops there
-* Six halvings of 0.22 to 0.44 ns leave 3.4 ps. The stop settles by 7.0 ns at the slowest
-* corner, so each trial ends at 7.5 ns. The photon source is altered in place rather than
-* through alterparam and reset, which would read the netlist again for every trial.
+* Seven halvings of 0.15 to 0.67 ns leave 4.1 ps, and the range holds the mismatch samples,
+* which reach 0.45 ns at ss_cold. The stop settles by 7.0 ns at the slowest corner, so each
+* trial ends at 7.5 ns. The photon source is altered in place rather than through alterparam
+* and reset, which would read the netlist again for every trial.
 setplot const
-let search_low = 0.22e-9
-let search_high = 0.44e-9
+let search_low = 0.15e-9
+let search_high = 0.67e-9
 let caught = search_high
 let missed = search_low
 let step = 0
-while step < 6
+while step < 7
   let lead = (caught + missed) / 2
   let photon_start = 6.0e-9 - lead
   let photon_top = photon_start + 0.1e-9
@@ -107,14 +108,14 @@ echo "clock_edge $&clock_edge" >> timeout.dat
 echo "window_stop $&window_stop" >> timeout.dat
 
 * convert the top of the range, 4 ns plus that delay, from bench edges
-* A reltol of 3e-4 moves the comparator's fall by about 30 ps from a run at 1e-4, in half the time.
+* The default reltol moves the comparator's fall by about 0.1 ns from a run at 1e-4, in a third
+* of the time, which the margin of several nanoseconds allows.
 let start_low = 4.95e-9
 let start_high = 5.05e-9
 let stop_low = 5e-9 + 4e-9 + caught - 0.05e-9
 let stop_high = stop_low + 0.1e-9
 alter @vcharge[pwl] = [ 0 0 $&start_low 0 $&start_high $supply $&stop_low $supply $&stop_high 0 ]
 alter @vdischarge[pwl] = [ 0 0 $&stop_low 0 $&stop_high $supply ]
-option reltol=3e-4
 stop when v(comp) < $half_supply
 tran 100p 90.013n
 meas tran stop_command when v(discharge)=$half_supply rise=1

@@ -318,3 +318,15 @@ the comparator and of fine mode (R22 to R26) are not built yet.
        ``boundary_monotonic_slow_hot`` (30 ps of stretched time); ``resolution`` bench:
        ``late_decision_odds`` at ss, 1.62 V, 85 C. The window before this change gives a
        fall of 77 ps at tt and 215 ps at ss, 1.62 V, 85 C in the same deck (run by hand).
+   * - W1
+     - Weighing a synchroniser that decides one clock sooner needs the kit flop's resolution
+       time constant at the slow corners. The ``resolution`` bench fits about 90 ps at ss,
+       1.62 V, 85 C and about 240 ps at ss_cold, so even the two-flop synchroniser, with
+       about 3.4 ns between its flops, leaves an array of 10,000 converters at 10 MS/s a mean
+       time between failures of a few years at ss, 1.62 V, 85 C and far less at ss_cold.
+     - yield
+     - None yet. A third flop would cost the clock of timeout margin that the one-clock-sooner
+       synchroniser would have won. A late decision spoils at most one frame's code, because
+       every frame starts again from the reset step.
+     - ``resolution`` bench prints ``flop_tau_ps`` at ss, 1.62 V, 85 C (no row); the README's
+       and the datasheet's known limits.
