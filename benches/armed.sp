@@ -45,7 +45,7 @@ echo "vref_level $&vref_level" >> armed.dat
 echo "comp_armed $&comp_armed" >> armed.dat
 
 * find the static trip by bisection with the reset switch open
-* Twelve halvings of 150 mV leave 37 uV.
+* Sixteen halvings of 150 mV leave 2.3 uV, inside the 10 uV that the post-processing asks for.
 set half_supply = "$&half"
 setplot const
 alter vreset dc = 0
@@ -53,7 +53,7 @@ alter rprobe = 1
 let low = 0.50
 let high = 0.65
 let step = 0
-while step < 12
+while step < 16
   let middle = (low + high) / 2
   alter vprobe dc = $&middle
   op
