@@ -7,7 +7,8 @@ to the next usable edge of a 250 MHz clock by analog time expansion. A current o
 charges a MIM capacitor for that interval, a current of 1 uA discharges it, and a 5-bit
 counter counts the clock until a comparator sees the capacitor back at its reset level. The
 interval is stretched by 14, so you get one code for every 4 ns / 14 = 286 ps of input time,
-over intervals of 0.3 to 4.3 ns, at 10 MS/s.
+over intervals from the arming delay d to d + 4 ns, at 10 MS/s. The arming delay is about
+0.3 ns (0.268 to 0.378 ns over the supply, temperature and process range).
 
 Block diagram
 -------------
@@ -24,7 +25,7 @@ Block diagram
                     └──────────────────────► ds_comparator (threshold VREF - 12 mV)
                                                    │
      PHOTON ──► ds_window ──charge, discharge──► ds_drive ──► switch gates in ds_core
-     CLK ─────► (kit cells)                       ds_drive ──► comp
+     CLK ─────► (kit cells, ds_arm_delay)         ds_drive ──► comp
                   ▲ arm, reset_cap    │ stopped           │
                   │                   ▼                   ▼
      CLK ─────► ds_control (SystemVerilog) ──────────────► CODE[4:0], VALID, OVERFLOW
@@ -32,8 +33,10 @@ Block diagram
 The stretch factor is set by device ratios alone: 14 NMOS feed units against one sink unit,
 and a PMOS source equal to its reference. It does not depend on the capacitor, on IREF or on
 the corner, to first order. The core (``ds_core``) is drawn as one common-centroid block. The
-comparator, the window and the switch drivers are schematics, and the window and the drivers
-use only ``sky130_fd_sc_hd`` cells.
+comparator, the window and the switch drivers are schematics. The drivers use only
+``sky130_fd_sc_hd`` cells, and so does the window, except its arming delay stage
+(``ds_arm_delay``), which times the arming delay by a current copied from IREF into a small
+MIM.
 
 Ports
 -----
@@ -141,9 +144,12 @@ How a conversion runs
 The logic (``ds_control``) runs one frame of at most 25 clocks. It holds the reset switch
 closed for two clocks, then raises ``arm``. The first photon edge while ``arm`` is high starts
 the source into CAP at once. The first rising clock edge at least one arming delay after the
-photon (0.3 ns at tt) stops the source and starts the sink, and sets ``stopped``. From that
-edge the counter counts every clock edge until the synchronised comparator falls. The code and
-VALID are then registered, ``arm`` falls, and the frame starts again with the reset.
+photon (0.312 ns at tt) stops the source and starts the sink, and sets ``stopped``. The window
+decides which edge that is with a latch that is open while the clock is low, and the stop
+itself is that clock edge delayed by three buffers, so a photon near the boundary moves the
+stop only in the rare case where the latch is still resolving then. From that edge the counter
+counts every clock edge until the synchronised comparator falls. The code and VALID are then
+registered, ``arm`` falls, and the frame starts again with the reset.
 
 .. list-table::
    :header-rows: 1
@@ -191,7 +197,7 @@ Typical is tt (1.8 V, 25 C). Minimum and maximum are taken over tt, ss_cold (ss,
 capacitors), and a row that names a crossing holds that crossing alone. "Extracted core" means
 the drawn ``ds_core`` with Magic's capacitance in a circuit whose comparator, window and
 drivers are schematics, and "model" the real-number model with parameters from block
-simulations at the same corner. The figure in bold misses its limit (see Known limits).
+simulations at the same corner. Every figure meets its limit.
 
 .. list-table::
    :header-rows: 1
@@ -206,24 +212,24 @@ simulations at the same corner. The figure in bold misses its limit (see Known l
      - View
      - Bench
    * - Stretch factor k
-     - 13.906
-     - 14.012
-     - 14.159
+     - 13.856
+     - 13.996
+     - 14.135
      -
      - 13.58 to 14.42
      - extracted core
      - stretch
    * - Stretched-time INL, 0.3 to 4.3 ns
-     - 0.26
-     - 0.42
-     - 0.42
+     - 0.16
+     - 0.37
+     - 0.37
      - % of span
      - 1.0
      - extracted core
      - stretch
    * - Mismatch sigma/mean of k, 30 samples at tt
      -
-     - 0.0066
+     - 0.0056
      -
      -
      - 0.01
@@ -231,7 +237,7 @@ simulations at the same corner. The figure in bold misses its limit (see Known l
      - stretch
    * - Code error of 16 intervals, offset removed
      - 0.492
-     - 0.492
+     - 0.508
      - 0.508
      - LSB
      - 1.0 at tt, 1.5
@@ -246,9 +252,9 @@ simulations at the same corner. The figure in bold misses its limit (see Known l
      - extracted core
      - convert
    * - Constant code offset before trim
+     - 0.60
      - 1.23
-     - 1.60
-     - 1.97
+     - 1.23
      - LSB
      - reported
      - extracted core
@@ -262,16 +268,24 @@ simulations at the same corner. The figure in bold misses its limit (see Known l
      - extracted core
      - stretch
    * - Arming delay d (range is d to 4 ns + d)
-     - 0.225
-     - 0.325
-     - 0.575
+     - 0.280
+     - 0.312
+     - 0.378
      - ns
-     - 0.2 to 0.6
+     - 0.25 to 0.40
      - extracted core
-     - history
+     - timeout
+   * - Arming delay at ss, 1.62 V, 85 C and at ff, 1.62 V, -20 C
+     - 0.276
+     -
+     - 0.378
+     - ns
+     - 0.25 to 0.40
+     - extracted core
+     - timeout
    * - Analog power at 10 MS/s, full scale
      -
-     - 189.7
+     - 193.6
      -
      - uW
      - 250 at tt
@@ -286,17 +300,17 @@ simulations at the same corner. The figure in bold misses its limit (see Known l
      - extracted core
      - jitter
    * - Code-density DNL, 100,000 photons
-     - 0.021
-     - 0.034
-     - 0.034
+     - 0.017
+     - 0.023
+     - 0.023
      - LSB
      - 0.3 (goal)
      - model
      - density
    * - Model's k against the transistors' k
-     - 0.20
-     - 0.25
-     - 0.25
+     - 0.07
+     - 0.56
+     - 0.56
      - %
      - 1
      - model, extracted core
@@ -318,15 +332,15 @@ simulations at the same corner. The figure in bold misses its limit (see Known l
      - schematic
      - model
    * - Timeout margin at the top of the range
-     - 4.48
-     - 6.43
-     - 6.43
+     - 7.27
+     - 8.59
+     - 12.03
      - ns
      - at least 4
      - extracted core
      - timeout
    * - Timeout margin, least of 30 samples at ss_cold
-     - 2.28
+     - 5.26
      -
      -
      - ns
@@ -334,7 +348,23 @@ simulations at the same corner. The figure in bold misses its limit (see Known l
      - extracted core
      - timeout
    * - Timeout margin at ss, 1.62 V, 85 C
-     - **1.65**
+     - 6.20
+     -
+     -
+     - ns
+     - at least 4
+     - extracted core
+     - timeout
+   * - Timeout margin, least of 30 samples at ss, 1.62 V, 85 C
+     - 4.26
+     -
+     -
+     - ns
+     - above 0
+     - extracted core
+     - timeout
+   * - Timeout margin at ss, 1.98 V, 85 C
+     - 4.55
      -
      -
      - ns
@@ -342,33 +372,57 @@ simulations at the same corner. The figure in bold misses its limit (see Known l
      - extracted core
      - timeout
    * - Timeout margin at ss, 1.98 V, -20 C
-     - 4.83
+     - 6.02
      -
      -
      - ns
      - at least 4
      - extracted core
      - timeout
+   * - Largest fall of stretched time across the arming boundary
+     - -135.9
+     - -135.9
+     - -117.5
+     - ps
+     - at most 30
+     - extracted core
+     - boundary
+   * - The same at ss, 1.62 V, 85 C
+     - -125.7
+     -
+     -
+     - ps
+     - at most 30
+     - extracted core
+     - boundary
+   * - Photons whose stop the decision latch moves by more than 14 ps, ss, 1.62 V, 85 C
+     -
+     - 2.0e-4
+     -
+     -
+     - at most 0.001
+     - schematic window
+     - resolution
    * - Highest CAP level, 4 ns + d
-     - 0.847
-     - 0.857
-     - 0.875
+     - 0.836
+     - 0.850
+     - 0.865
      - V
      - at most 1.0
      - extracted core
      - timeout
    * - Armed margin to the trip, least of 30 samples
-     - 3.32
-     - 3.94
-     - 4.32
+     - 4.98
+     - 5.47
+     - 5.57
      - mV
      - above 0
      - extracted core
      - armed
    * - Armed margin, mean less 3 sigma, 30 samples
-     - 1.97
-     - 2.68
-     - 3.05
+     - 1.47
+     - 2.20
+     - 2.55
      - mV
      - above 0
      - extracted core
@@ -376,15 +430,15 @@ simulations at the same corner. The figure in bold misses its limit (see Known l
    * - Reset pedestal
      - -1.17
      - -1.17
-     - -0.92
+     - -0.91
      - mV
      - -2 to 2
      - extracted core
      - armed
    * - Rest history, first frame against a later one
-     - 8.4
-     - 13.9
-     - 13.9
+     - 5.5
+     - 14.3
+     - 21.6
      - ps
      - at most 60
      - extracted core
@@ -398,9 +452,9 @@ simulations at the same corner. The figure in bold misses its limit (see Known l
      - extracted core
      - history
    * - Bias settling after a supply ramp
-     - 10.55
      - 10.67
-     - 10.74
+     - 10.85
+     - 10.95
      - us
      - at most 20
      - extracted core
@@ -423,7 +477,7 @@ simulations at the same corner. The figure in bold misses its limit (see Known l
      - headroom
    * - Stretch factor at ss, 1.62 V, 85 C
      -
-     - 14.051
+     - 14.023
      -
      -
      -
@@ -431,7 +485,7 @@ simulations at the same corner. The figure in bold misses its limit (see Known l
      - stretch
    * - INL at ss, 1.62 V, 85 C
      -
-     - 0.58
+     - 0.42
      -
      - % of span
      - 1.0
@@ -487,7 +541,7 @@ simulations at the same corner. The figure in bold misses its limit (see Known l
      - ds_core
 
 The comparator's trip row holds its systematic shift only. Over the 30 mismatch samples of the
-``armed`` bench at each corner the armed margin has a sigma of 2.5 to 3.0 mV, most of it the
+``armed`` bench at each corner the armed margin has a sigma of 2.9 to 3.5 mV, most of it the
 comparator's offset. That offset moves the code offset of a part, and the sigma of the code
 offset in the table holds it together with every other mismatch.
 
@@ -530,16 +584,14 @@ Where the figures come from
 
 Every figure of the table and every plot comes from one run of ``.ci/run`` (``make test``,
 which runs ``signoff run --release`` on ``signoff/demi_stretch.toml`` and
-``signoff/ds_core.toml``) in a fresh clone of commit 5baf331 on 8 cores, which took 26.5
-minutes and ended SIGNOFF OPEN for demi_stretch (open only on the timeout margin at ss,
-1.62 V, 85 C, which is recorded as out of reach) and SIGNOFF PASS for ds_core. A later run on
-commit 3ace9ff, with the same circuits, model and benches, gave the same figures for both
-configurations in 21 minutes. The plots are
-drawn by ``python3 doc/plot_datasheet.py build/signoff/demi_stretch`` from that run's folder,
-except the layout, which the same script draws from ``build/layout/ds_core.gds``. The
-comparator's delay is printed by the ``model`` bench from its block simulations. The sigma of
-the code offset is the sigma of the ``intercept_ns`` that the ``stretch`` bench prints for
-each of its 30 samples at tt (0.72 ns), divided by the 4 ns clock period.
+``signoff/ds_core.toml``) in a fresh clone of commit 5b494cc on 8 cores, which took
+26 minutes and ended SIGNOFF PASS for both configurations. The plots are drawn by
+``python3 doc/plot_datasheet.py build/signoff/demi_stretch`` from that run's folder, except
+the layout, which the same script draws from ``build/layout/ds_core.gds``. The comparator's
+delay is printed by the ``model`` bench from its block simulations, and the stretch factor at
+ss, 1.62 V, 85 C by the ``stretch`` bench that holds the INL row there. The sigma of the code
+offset is the sigma of the ``intercept_ns`` that the ``stretch`` bench prints for each of its
+30 samples at tt (0.73 ns), divided by the stretch factor and by 286 ps.
 
 The real-number model
 ---------------------
@@ -576,15 +628,22 @@ timed at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corne
 Known limits
 ------------
 
-- The margin to the timeout is short at ss, 1.62 V, 85 C. There the comparator's fall at the
-  top of the range comes 1.65 ns before the last clock that can still end the count, against
-  one clock (4 ns) everywhere else. A long interval converts there, but a slower part or an
-  offset of a few millivolts more would give OVERFLOW at the top of the range. The row
-  ``timeout_margin_slow_hot`` stands open with four recorded attempts (``doc/records``).
-- The comparator takes 3.2 to 3.9 ns on the discharge ramp against a 3 ns target, and draws
-  62 uA at tt against 40 uA. The analog power still meets its limit.
+- The comparator takes 3.4 to 3.9 ns on the discharge ramp and draws 62 uA at tt, against a
+  35 uA budget. The analog power still meets its limit.
 - The comparator, the window and the switch drivers are schematics with estimated wire loads.
   Only the core is drawn and extracted.
+- The comparator synchroniser has two kit flops. With the resolution time constant that the
+  ``resolution`` bench fits at ss, 1.62 V, 85 C (91 ps) and about 3.4 ns between the
+  flops, an array of 10,000 converters at 10 MS/s would see a late decision every few years
+  there, and far more often at ss_cold, where the kit flop resolves more slowly still (an
+  extrapolation of the fitted curves over many decades). A late decision can spoil one frame's
+  code, and the next frame starts again from the reset step.
+- Photons within about 1 ps of the arming boundary can see their stop up to 0.47 ns late at
+  ss_cold, where the decision latch resolves slowly. About one photon in a thousand there has
+  its stop moved by more than 14 ps (``resolution`` bench run outside CI). The row
+  ``late_decision_odds`` judges ss, 1.62 V, 85 C, where it is 2.0e-4.
+- Mismatch of the arming delay stage moves the arming delay by a sigma of about
+  34 ps at ss, 1.62 V, 85 C (30 samples of the ``timeout`` bench).
 - The jitter is an estimate from ``.noise`` analyses of the source, the sink, the comparator
   and the reset switch, because ngspice has no periodic noise analysis and its devices make no
   noise in a transient.
@@ -592,5 +651,7 @@ Known limits
   sweeps of CAP) against the 25 MOhm planned for it. The stretch factor and INL rows hold.
 - The constant code offset is not trimmed.
 - The model's comparator has one delay for every ramp, and its stretch line is straighter than
-  the transistors' (INL under 0.01 % of span against 0.26 to 0.42 %). Use the transistor
+  the transistors' (INL under 0.01 % of span against 0.16 to 0.42 %). Use the transistor
   benches for linearity.
+- The arming delay stage draws about 7 uA from VDDD at all times, which the analog power
+  leaves out.

@@ -2,11 +2,11 @@
 
 Demi-stretch is the fine time-to-digital converter of one macro-pixel of a direct
 time-of-flight SPAD depth sensor, built in SKY130 at 1.8 V. A photon edge starts a current of
-14 uA into a MIM capacitor. The first clock edge at least one arming delay later (about
-0.3 ns) steers that current away and turns on a sink of 1 uA, so the capacitor returns to its
-reset level 14 times more slowly than it left it. A comparator marks the return, and a 5-bit
-counter counts the 250 MHz clock over the stretched interval. One code is 4 ns / 14 = 286 ps
-of input time, over input intervals from 0.3 to 4.3 ns, at 10 MS/s.
+14 uA into a MIM capacitor. The first clock edge at least one arming delay later (about 0.3 ns,
+set by a current from the bias) steers that current away and turns on a sink of 1 uA, so the
+capacitor returns to its reset level 14 times more slowly than it left it. A comparator marks
+the return, and a 5-bit counter counts the 250 MHz clock over the stretched interval. One code
+is 4 ns / 14 = 286 ps of input time, over input intervals of about 0.3 to 4.3 ns, at 10 MS/s.
 
 ```
             ┌──────────────────────── ds_core ────────────────────────┐
@@ -19,7 +19,7 @@ of input time, over input intervals from 0.3 to 4.3 ns, at 10 MS/s.
                 └──────────────────────► ds_comparator (threshold VREF - 12 mV)
                                                │
  PHOTON ──► ds_window ──charge, discharge──► ds_drive ──► switch gates in ds_core
- CLK ─────► (kit cells)                       ds_drive ──► comp
+ CLK ─────► (kit cells, ds_arm_delay)         ds_drive ──► comp
               ▲ arm, reset_cap    │ stopped           │
               │                   ▼                   ▼
  CLK ─────► ds_control (SystemVerilog in d_cosim) ──► CODE[4:0], VALID, OVERFLOW
@@ -33,60 +33,80 @@ curves, the model and the known limits.
 
 The core (`ds_core`: bias, source, sink and capacitor) is drawn by `layout/ds_core.py` and
 every bench that holds it simulates its extracted netlist (Magic, capacitance only). The
-comparator, the window and the drivers are still schematics with estimated wire loads, and
-the `headroom` bench holds the schematic bias and source so that it can read each device's
-Vdsat. Every figure below comes from `.ci/run` (`make test`, which runs
+comparator, the window with its arming delay stage and the drivers are still schematics with
+estimated wire loads, and the `headroom` bench holds the schematic bias and source so that it
+can read each device's Vdsat. Every figure below comes from `.ci/run` (`make test`, which runs
 `signoff run --release` on `signoff/demi_stretch.toml` and `signoff/ds_core.toml`) in a fresh
-clone of commit 3ace9ff, on 8 cores, from the bench named in the last column. That run took
-21 minutes, and a run on 5baf331, which has the same circuits, model and benches, gave the same
-figures in 26.5 minutes, before the history bench's rows were moved ahead. Later runs on
-e492892 (a bench's printout and documents changed) and on 0df9e4d (the model benches'
-measurement code tidied, with the same printed figures) gave the same figures for both
-configurations in 25 and 24.5 minutes. It ended SIGNOFF OPEN for demi_stretch, open only on the row
-`timeout_margin_slow_hot`, which is recorded as out of reach, and SIGNOFF PASS for ds_core.
-The corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C).
+clone of commit 5b494cc, on 8 cores, from the bench named in the last column. That run took
+26 minutes and 162 CPU-minutes (`/usr/bin/time -v bash .ci/run`) and ended
+SIGNOFF PASS for both configurations, with `signoff/pending` empty. The corners are tt
+(1.8 V, 25 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C).
 
 | figure | limit | tt | ss_cold | ff_hot | view | bench |
 |---|---|---|---|---|---|---|
-| stretch factor k | 13.58 to 14.42 | 14.012 | 14.159 | 13.906 | extracted core | stretch |
-| stretched-time INL (% of span) | 1.0 | 0.42 | 0.26 | 0.38 | extracted core | stretch |
-| mismatch sigma/mean of k, 30 samples | 0.01 | 0.0066 | | | extracted core | stretch |
-| code error of 16 intervals (LSB) | 1.0 at tt, 1.5 | 0.492 | 0.508 | 0.492 | extracted core | convert |
+| stretch factor k | 13.58 to 14.42 | 13.996 | 14.135 | 13.856 | extracted core | stretch |
+| stretched-time INL (% of span) | 1.0 | 0.37 | 0.22 | 0.16 | extracted core | stretch |
+| mismatch sigma/mean of k, 30 samples | 0.01 | 0.0056 | | | extracted core | stretch |
+| code error of 16 intervals (LSB) | 1.0 at tt, 1.5 | 0.508 | 0.508 | 0.492 | extracted core | convert |
 | 16 codes monotonic | 1 | 1 | 1 | 1 | extracted core | convert |
-| constant code offset before trim (LSB) | reported | 1.60 | 1.23 | 1.97 | extracted core | convert |
-| analog power at 10 MS/s, full scale (uW) | 250 | 189.7 | | | extracted core | power |
-| model's k against the transistors' (%) | 1 | 0.25 | 0.20 | 0.21 | model, extracted core | model |
+| constant code offset before trim (LSB) | reported | 1.23 | 1.23 | 0.60 | extracted core | convert |
+| analog power at 10 MS/s, full scale (uW) | 250 | 193.6 | | | extracted core | power |
+| model's k against the transistors' (%) | 1 | 0.56 | 0.18 | 0.07 | model, extracted core | model |
 | input-referred jitter, estimate from .noise (ps rms) | 15 (stretch) | 9.80 | 9.29 | 10.45 | extracted core | jitter |
-| code-density DNL of 100,000 photons (LSB) | 0.3 (stretch) | 0.034 | 0.021 | 0.021 | model | density |
+| code-density DNL of 100,000 photons (LSB) | 0.3 (stretch) | 0.023 | 0.017 | 0.023 | model | density |
 | failed checks of the logic bench | 0 | 0 | | | RTL and model | logic |
 | unknown outputs after reset | 0 | 0 | | | RTL and model | logic |
 | worst setup slack, slow corner, 5 % derate (ns) | 0 | 0.320 | | | routed logic | flow |
 | worst hold slack, fast corner, 5 % derate (ns) | 0 | 0.207 | | | routed logic | flow |
 | routing violations | 0 | 0 | | | routed logic | flow |
-| stretch factor of the core alone | 13.58 to 14.42 | 14.108 | 14.232 | 13.999 | extracted core | core |
+| stretch factor of the core alone | 13.58 to 14.42 | 14.083 | 14.201 | 13.876 | extracted core | core |
 
-The 16 intervals run from 0.65 to 4.15 ns. At tt they give the codes 4 5 6 6 7 8 9 10 10 11
-12 13 14 14 15 16. The constant code offset is not trimmed. Over the 30 mismatch samples of
-the `stretch` bench at tt the intercept of stretched against input time, which carries the
-preset, the delays and the comparator offset, has a mean of 8.42 ns and a sigma of 0.72 ns,
-so the code offset before trim varies by 0.18 LSB (sigma) around the 1.60 LSB that the
-`convert` bench finds at tt. The jitter is an estimate from `.noise` analyses of the source,
-the sink, the comparator and the reset switch, because ngspice has no periodic noise analysis
-and its devices are silent in a transient.
+The arming delay d sets the converted range, d to 4 ns + d. It is 0.312 ns at tt, 0.378 ns at
+ss_cold and 0.280 ns at ff_hot, and 0.268 to 0.378 ns over every crossing of the
+specification's ranges (see below), so the range is 0.268 to 4.38 ns at its widest against the
+specification's 0.3 to 4.3 ns. The 16 intervals run from 0.65 to 4.15 ns. At tt they give the
+codes 3 4 5 6 7 8 8 9 10 11 12 13 13 14 15 16. The constant code offset is not trimmed. Over
+the 30 mismatch samples of the `stretch` bench at tt the intercept of stretched against input
+time, which carries the preset, the delays and the comparator offset, has a mean of 6.87 ns and
+a sigma of 0.73 ns, so the code offset before trim varies by 0.18 LSB (sigma) around the 1.23
+LSB that the `convert` bench finds at tt. The jitter is an estimate from `.noise` analyses of
+the source, the sink, the comparator and the reset switch, because ngspice has no periodic
+noise analysis and its devices are silent in a transient.
 
-The `model` bench simulates the blocks at its corner, writes the parameters of the
-real-number model `model/ds_model.sv`, runs the model over the 21 intervals of the `stretch`
-bench and runs those intervals on transistors itself. The model's codes of the 16 intervals
-carry an offset of 1.55, 1.10 and 1.97 LSB (tt, ss_cold, ff_hot) against the transistors'
-1.60, 1.23 and 1.97, and its margin to the timeout is 7.18, 5.61 and 6.97 ns against the
-`timeout` bench's 6.43, 4.48 and 6.36 ns. The `density` bench runs the model and the logic's
-RTL over 100,000 seeded photons with the jitter of the `jitter` deck at its corner.
+The `model` bench simulates the blocks at its corner, writes the parameters of the real-number
+model `model/ds_model.sv`, runs the model over the 21 intervals of the `stretch` bench and runs
+those intervals on transistors itself. The model's codes of the 16 intervals carry an offset of
+1.02, 0.97 and 0.42 LSB (tt, ss_cold, ff_hot) against the transistors' 1.23, 1.23 and 0.60, and
+its margin to the timeout is 9.63, 8.81 and 12.62 ns against the `timeout` bench's 8.59, 7.27
+and 12.03 ns. The `density` bench runs the model and the logic's RTL over 100,000 seeded
+photons with the jitter of the `jitter` deck at its corner.
 
 ![One conversion at tt](doc/conversion_tt.png)
 
 The plot shows one conversion of 4.15 ns from the `convert` bench at tt (extracted core).
 It and the datasheet's curves are drawn by `python3 doc/plot_datasheet.py RUN_FOLDER` from the
 `build/signoff/demi_stretch` folder of the same `.ci/run`.
+
+### The window's decision
+
+A photon edge sets a flag, which starts the charge at once and, through the arming delay stage
+`ds_arm_delay`, reaches a set-reset latch that passes it while the clock is low. The stage
+copies the IREF line's unit current through two mirrors to about 55 uA, which discharges a 1.05
+um square MIM and its detector from VDDD, so most of the arming delay follows IREF and the MIM
+rather than the gate delay. The stop is not taken from the latch. It is the clock edge delayed
+by three buffers and gated by the latch, so a decision still resolving moves it only when it
+takes longer than that allowance. The start path repeats the stop path's cells, and the
+interval at the switch gates is within 12 ps of the applied one in the `convert` bench.
+
+The `boundary` bench converts photons in 10 ps steps over 100 ps on either side of the
+arming boundary, through the real window and drivers into the core and the comparator, and
+the stretched time rises with every step (row `boundary_monotonic`). Its steps sit half a
+step off the boundary found by halving, so no photon lands on the latch's balance point.
+The `resolution` bench gives the odds of that case instead. At ss, 1.62 V, 85 C the latch
+resolves with a time constant of 67 ps, and 0.02 % of photons, uniform over a clock period,
+see their stop moved by more than 14 ps (row `late_decision_odds`). The same deck
+with the window of the previous release gives a fall of 77 ps at tt and 215 ps at ss,
+1.62 V, 85 C (run by hand).
 
 ### Rows of the project's own configuration
 
@@ -97,33 +117,41 @@ of the supply and temperature ranges that the locked corners miss.
 |---|---|---|---|---|---|---|
 | source_headroom | smallest Vsd - Vdsat of the source stack, CAP at 1.0 V (mV, schematic) | at least 50 | 85.0 | 72.3 | 66.0 | headroom |
 | source_headroom_slow_hot, _fast_low | the same at ss 1.62 V 85 C and at ff 1.62 V -20 C (mV) | at least 50 | | 74.0 | 78.0 | headroom |
-| stretch_inl_slow_hot | stretched-time INL at ss 1.62 V 85 C (% of span) | 1.0 | | 0.58 | | stretch |
-| timeout_margin | comparator fall to the last deciding clock, 4 ns + d (ns) | at least 4 | 6.43 | 4.48 | 6.36 | timeout |
-| timeout_margin_samples | the same, least of 30 samples (ns) | above 0 | | 2.28 | | timeout |
-| timeout_margin_slow_hot | the same at ss 1.62 V 85 C (ns) | at least 4 | | **1.65** | | timeout |
-| timeout_margin_slow_high_supply | the same at ss 1.98 V -20 C (ns) | at least 4 | | 4.83 | | timeout |
-| cap_peak | highest CAP level at 4 ns + d (V) | at most 1.0 | 0.857 | 0.847 | 0.875 | timeout |
-| armed_margin | CAP at rest less the static trip, least of 30 samples (mV) | above 0 | 3.94 | 4.32 | 3.32 | armed |
-| armed_margin_3sigma | mean less 3 sigma of that margin, 30 samples (mV) | above 0 | 2.68 | 3.05 | 1.97 | armed |
-| reset_pedestal | step of CAP at reset release (mV) | -2 to 2 | -1.17 | -1.16 | -0.92 | armed |
-| arming_delay | from 11 probe frames (ns) | 0.2 to 0.6 | 0.325 | 0.575 | 0.225 | history |
+| stretch_inl_slow_hot | stretched-time INL at ss 1.62 V 85 C (% of span) | 1.0 | | 0.42 | | stretch |
+| arming_delay | shortest photon lead that stops on the edge (ns) | 0.25 to 0.40 | 0.312 | 0.378 | 0.280 | timeout |
+| arming_delay_slow_hot, _fast_low | the same at ss 1.62 V 85 C and at ff 1.62 V -20 C (ns) | 0.25 to 0.40 | | 0.378 | 0.276 | timeout |
+| timeout_margin | comparator fall to the last deciding clock, 4 ns + d (ns) | at least 4 | 8.59 | 7.27 | 12.03 | timeout |
+| timeout_margin_samples | the same, least of 30 samples (ns) | above 0 | | 5.26 | | timeout |
+| timeout_margin_slow_hot | the same at ss 1.62 V 85 C (ns) | at least 4 | | 6.20 | | timeout |
+| timeout_margin_slow_hot_samples | the same, least of 30 samples at ss 1.62 V 85 C (ns) | above 0 | | 4.26 | | timeout |
+| timeout_margin_slow_high_supply | the same at ss 1.98 V -20 C (ns) | at least 4 | | 6.02 | | timeout |
+| timeout_margin_slow_high_hot | the same at ss 1.98 V 85 C (ns) | at least 4 | | 4.55 | | timeout |
+| cap_peak | highest CAP level at 4 ns + d (V) | at most 1.0 | 0.850 | 0.836 | 0.865 | timeout |
+| boundary_monotonic | largest fall of stretched time across the arming boundary (ps) | at most 30 | -135.9 | -117.5 | -134.7 | boundary |
+| boundary_monotonic_slow_hot | the same at ss 1.62 V 85 C (ps) | at most 30 | | -125.7 | | boundary |
+| late_decision_odds | photons whose stop the decision latch moves by more than 14 ps, at ss 1.62 V 85 C | at most 0.001 | | 2.0e-4 | | resolution |
+| armed_margin | CAP at rest less the static trip, least of 30 samples (mV) | above 0 | 5.47 | 5.57 | 4.98 | armed |
+| armed_margin_3sigma | mean less 3 sigma of that margin, 30 samples (mV) | above 0 | 2.20 | 2.55 | 1.47 | armed |
+| reset_pedestal | step of CAP at reset release (mV) | -2 to 2 | -1.17 | -1.16 | -0.91 | armed |
 | long_wait | code change after a dark wait past the armed timeout | 0 | 0 | 0 | 0 | history |
-| rest_history | stretched time of the first frame after the start and after the armed timeout against a later one (ps) | at most 60 | 13.9 | 8.4 | 11.9 | history |
-| powerup_settle | bias settled after 10 ns, 1 us and 100 us supply ramps (us) | at most 20 | 10.67 | 10.74 | 10.55 | powerup |
+| rest_history | stretched time of the first frame after the start and after the armed timeout against a later one (ps) | at most 60 | 14.3 | 21.6 | 5.5 | history |
+| powerup_settle | bias settled after 10 ns, 1 us and 100 us supply ramps (us) | at most 20 | 10.85 | 10.95 | 10.67 | powerup |
 | powerup_comparator | comparator high at the end of each ramp | 1 | 1 | 1 | 1 | powerup |
 | comparator_trip_shift | static trip of the comparator less VREF - 12 mV (mV, schematic) | -3 to 3 | -0.375 | -0.125 | -0.625 | model |
 
-The figure in bold misses its row and stands in `signoff/pending`, recorded as out of reach.
-The armed-margin sigma over 30 samples is 2.5 to 3.0 mV, which is mostly the comparator's
-offset.
+The armed-margin sigma over 30 samples is 2.9 to 3.5 mV, which is mostly the comparator's
+offset. The `powerup` bench also follows the arming delay stage's own bias line, which
+settles with the others.
 
 ### The drawn core
 
 The core measures 142.75 by 114.58 um (16,357 um2). The NMOS units of the IREF line share one
 common-centroid array with a ring of dummies and the sink unit near its centre, the PMOS
 source and reference are interleaved in four rows of 7.5 um fingers, and the source cascode
-and both steering switches abut beside the capacitor. Magic's extraction puts 0.95 fF of
-wiring on SRCOUT and 18 fF on CAP, of which 12 fF is to VSSA and may count part of the MIM's
+and both steering switches abut beside the capacitor. The sink's dump node is held by a
+low-Vt PMOS follower with its gate on VSSA, fed from the comparator's PMOS bias line, in a
+small n-well beside the sink switches. Magic's extraction puts 0.95 fF of wiring on SRCOUT,
+2.4 fF on SNKOUT and 18 fF on CAP, of which 12 fF is to VSSA and may count part of the MIM's
 edge twice. DRC (KLayout and Magic) and LVS are clean in `signoff run signoff/ds_core.toml`
 of the same `.ci/run`, which also catches both planted faults: a fifteenth feed unit in the
 schematic and the layout (row `core_stretch_factor`) and a cascode gate on the wrong bias
@@ -135,55 +163,54 @@ The picture is drawn by `python3 doc/plot_layout.py` from `build/layout/ds_core.
 
 ### Crossed corners
 
-Each block's shortest bench was run once outside CI with `signoff sim` at the crossings that
-the specification's ranges allow, on the final sources (commit 15abe62): ss at 1.62 V and
-85 C, ss at 1.98 V and -20 C, ff at 1.62 V and -20 C, and ff at 1.98 V and -20 C (the digital
-supply follows the analog one). The first row's k, INL, timeout margin and headroom are the
-CI run's own rows. k and INL come from the `stretch` bench, the timeout margin
-and the arming delay from the `timeout` bench, the armed margin and the pedestal from the
-`armed` bench without mismatch, all on the extracted core, and the headroom from the
-`headroom` bench on the schematic.
+The `timeout` bench was run at every crossing of the specification's supply and temperature
+ranges, the digital supply following the analog one, on the extracted core. Six of the eight
+crossings are runs of the CI run above (the locked corners and the rows at crossings). The
+other two, ff at 1.62 V and 85 C and ff at 1.98 V and -20 C, were run once with `signoff sim`
+on the same sources.
 
-| crossing | k | INL (% of span) | timeout margin (ns) | arming delay (ns) | armed margin (mV) | pedestal (mV) | source headroom (mV) |
-|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, 85 C | 14.051 | 0.58 | **1.65** | 0.550 | 10.79 | -0.98 | 74.0 |
-| ss, 1.98 V, -20 C | 14.243 | 0.27 | 4.83 | 0.350 | 10.93 | -1.09 | 86.4 |
-| ff, 1.62 V, -20 C | 13.863 | 0.48 | 9.19 | 0.325 | 10.38 | -1.43 | 78.0 |
-| ff, 1.98 V, -20 C | 13.961 | 0.42 | 8.14 | 0.225 | 11.12 | -1.01 | 85.8 |
-
-One crossing misses a figure: the timeout margin at ss, 1.62 V, 85 C, kept as the row
-`timeout_margin_slow_hot` in `signoff/pending`. The crossing at ss, 1.98 V, -20 C, where the
-margin was short with the earlier comparator, is kept as the row
-`timeout_margin_slow_high_supply`, and the INL at ss, 1.62 V, 85 C as `stretch_inl_slow_hot`.
-
-`signoff sim` can't set the resistors and capacitors against the transistors, because they
-belong to a corner. That crossing was run by hand instead: the deck of a `signoff sim` run
-folder, with its resistor and capacitor corner files swapped, rerun in ngspice and through
-the bench's own post-processing (scratch runs, not kept).
-
-| crossing | k | INL (% of span) | timeout margin (ns) | armed margin (mV) | pedestal (mV) |
+| crossing | arming delay (ns) | clock to stop (ns) | stretched time (ns) | timeout margin (ns) | source |
 |---|---|---|---|---|---|
-| ss, 1.62 V, -20 C, low resistors and capacitors | 14.053 | 0.40 | 5.58 | 10.23 | -1.43 |
-| ss, 1.62 V, 85 C, low resistors and capacitors | 13.918 | 0.67 | **2.86** | | |
-| ff, 1.98 V, 85 C, high resistors and capacitors | 14.088 | 0.30 | 5.14 | 11.35 | -0.84 |
+| ss, 1.62 V, -20 C (ss_cold) | 0.378 | 0.942 | 67.79 | 7.27 | CI |
+| ss, 1.62 V, 85 C | 0.378 | 0.907 | 68.90 | 6.20 | CI |
+| ss, 1.98 V, -20 C | 0.353 | 0.608 | 69.37 | 6.02 | CI |
+| ss, 1.98 V, 85 C | 0.361 | 0.635 | 70.82 | 4.55 | CI |
+| ff, 1.62 V, -20 C | 0.276 | 0.622 | 64.39 | 10.99 | CI |
+| ff, 1.62 V, 85 C | 0.276 | 0.628 | 60.30 | 15.07 | signoff sim |
+| ff, 1.98 V, -20 C | 0.268 | 0.443 | 65.40 | 10.15 | signoff sim |
+| ff, 1.98 V, 85 C (ff_hot) | 0.280 | 0.478 | 63.49 | 12.03 | CI |
 
-The timeout margin misses at ss, 1.62 V, 85 C with low resistors and capacitors as well
-(2.86 ns against 4 ns), the same failure as the row `timeout_margin_slow_hot`, which holds the
-worse case with high ones. k and INL in that table come from the comparator before its last
-change, which moves the intercept of the stretched time but not its slope. The fast passives
-raise CAP to 0.90 V at the top of the range at ss, under the 1.0 V of the `headroom` bench.
+Every crossing keeps more than one clock of margin. The least is at ss, 1.98 V and 85 C,
+which is held by the row `timeout_margin_slow_high_hot`. There the step of CAP at the stop
+used to grow with the supply, because the sink's dump node sat near VDDA - 0.7 V and SNKOUT
+brought its charge to CAP at every stop (`doc/failures.rst`).
+
+The stretch factor, the INL, the armed margin and the headroom at the crossings that no row
+holds were not run again on this design. The table of them in earlier releases came from the
+window and sink before this change.
 
 ## Known limits
 
-The comparator is slower than its budget. Its delay is 3.2 to 3.9 ns on the discharge ramp
-over the corners against 3 ns, and at ss, 1.62 V and 85 C that delay and the 12 mV preset
-leave 1.65 ns between the comparator's fall at the top of the range and the last clock that
-can end the count, against one clock (4 ns). A long interval there converts, but with less
-margin to overflow than the row asks. The row stands in `signoff/pending`, and its four
-attempts are recorded in `doc/records` and named by the row's `out_of_reach` list, so
-`signoff run --release` lets it stand. To be fast enough elsewhere, the comparator draws 62 uA at
-tt against a 40 uA target, and it adds 18 to 31 fF to CAP. The analog power stays under its
-limit (see the results).
+The comparator draws 62 uA at tt against its 35 uA budget, and takes 3.4 to 3.9 ns on the
+discharge ramp. The analog power stays under its limit (see the results).
+
+The comparator synchroniser has two kit flops. The `resolution` bench fits a resolution time
+constant of 91 ps to the kit's `dfrtp_1` at ss, 1.62 V, 85 C (and about 240 ps at ss_cold,
+where the curve is not logarithmic). With about 3.4 ns between the two flops, an extrapolation
+of the fitted curves gives a mean time between failures of a few years at ss, 1.62 V, 85 C and
+far less at ss_cold for an array of 10,000 converters at 10 MS/s, against the 1000 years that a
+synchroniser is usually given. A failure there shows as one frame's code, since every frame
+starts again from the reset step. A synchroniser that decides one clock sooner was rejected for
+the same reason (`doc/failures.rst`).
+
+The decision latch of the window resolves slowly at ss_cold, where photons within about 1 ps
+of the arming boundary see their stop up to 470 ps late (`resolution` bench run outside
+CI, 1.0e-3 of photons moved by more than 14 ps). The row `late_decision_odds` judges the
+ss, 1.62 V, 85 C crossing only.
+
+The arming delay stage is small, so its mismatch moves the arming delay by a sigma of about
+34 ps at ss, 1.62 V, 85 C (30 samples of the `timeout` bench, 0.30 to 0.44 ns). The margin to
+the timeout in every sample stays above 4.26 ns there.
 
 The source's output resistance, measured with the rest of CAP's node by the DC sweeps of the
 `model` bench, is 20 to 23 MOhm over the corners against a planned floor of 25 MOhm. Over the
@@ -194,6 +221,9 @@ The PMOS source and reference are low-Vt devices of 120/8, so the matched device
 2400 um2 instead of 1430 um2, and a 3 um finger beside the source mirror centres k on 14,
 because the source's switched node takes 2.5 % off the ratio.
 
+The window's arming delay stage draws about 7 uA of static current from VDDD, which the
+`power` bench does not count, because it measures VDDA.
+
 ## Set-up and use
 
 You need the tools of this machine's image on the PATH: ngspice 45 with its code models and
@@ -201,7 +231,9 @@ You need the tools of this machine's image on the PATH: ngspice 45 with its code
 `$PYTHON_EXE`, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130
 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every
 bench against the locked limits in `signoff/demi_stretch.limits.toml` and
-`signoff/ds_core.limits.toml`, and the drawn core against the kit's DRC and LVS. Its last
+`signoff/ds_core.limits.toml`, and the drawn core against the kit's DRC and LVS. The locked
+`signoff/ds_comparator.limits.toml` belongs to the comparator's layout, which is not drawn
+yet, and no configuration includes it. Its last
 line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending`. `make test` runs it with `--release`,
 which fails unless every open row is recorded as out of reach.
@@ -217,7 +249,7 @@ configurations:
 
     make test
 
-The sign-off takes about 21 to 25 minutes on 8 cores. While you work on one bench, run it
+The sign-off takes about 25 minutes on 8 cores. While you work on one bench, run it
 at one corner with `signoff sim signoff/demi_stretch.toml BENCH --corner tt`.
 
 The sequencer `ds_control` goes through the stock OpenROAD flow for sky130hd at 250 MHz
@@ -276,7 +308,7 @@ writes, so regenerate it after a change to a circuit.
 
 | folder | content |
 |---|---|
-| `circuits/` | one SPICE subcircuit a block, and `demi_stretch.spice`, the whole converter |
+| `circuits/` | one SPICE subcircuit a block (`ds_arm_delay.spice` is the window's arming delay stage), and `demi_stretch.spice`, the whole converter |
 | `layout/` | `ds_core.py`, which draws the core into `build/layout/ds_core.gds` (`make layout`) |
 | `rtl/` | `ds_control.sv`, the frame sequencer and counter, and its d_cosim wrapper |
 | `model/` | the real-number model (`ds_model.sv`, its core and its parameter file reader) and the generated parameters at tt |
@@ -285,4 +317,4 @@ writes, so regenerate it after a change to a circuit.
 | `dsmeas/` | measurements that turn bench output into figures |
 | `tests/` | unit tests of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the two sign-off configurations (`demi_stretch.toml` of kind models, `ds_core.toml` of kind analog), the locked limits and the pending list |
-| `doc/` | the datasheet, the design review, the design failures, the records of the attempts at the open row (`doc/records`), and the script of the plots |
+| `doc/` | the datasheet, the design review, the design failures, the records of the attempts at the timeout margin at ss, 1.62 V, 85 C before the window's redesign closed it (`doc/records`), and the scripts of the plots |
