@@ -361,10 +361,12 @@ Timeout margin at 1.98 V and 85 C
    the step of CAP at the stop was 9.1 mV at 1.62 V and 19.5 mV at 1.98 V (ss, 85 C), because
    SNKOUT, about 8 fF, joins CAP from the sink's dump level, which a follower from VDDA held
    near VDDA - 0.7 V. A low-Vt PMOS follower with its gate on VSSA holds the dump at 0.5 to
-   0.8 V. Sized w = 1, l = 1 it left 3.56 ns at ss, 1.98 V, 85 C, and w = 4, l = 1 left
-   4.12 ns with an INL of 0.46 % at ss, 1.62 V, 85 C (schematic core). At w = 4, l = 0.5 the
-   margins are 7.72 and 5.69 ns and the INL 0.33 % there, 0.37 % at tt and 0.51 % at ff_hot,
-   against 0.33 % at ff_hot with the old follower (schematic core).
+   0.8 V. Sized w = 1, l = 1 it left 3.56 ns at ss, 1.98 V, 85 C (schematic core). At w = 4,
+   l = 0.5 the margins were 7.72 and 5.69 ns, but the dump fell to 0.48 V at ff_hot, the sink
+   left saturation while it dumped, and its surge at the stop gave the ``core`` bench an INL
+   of 1.7 % and k = 13.64 at ff_hot (extracted core). At l = 0.75 the ``core`` bench was clean
+   (0.09 %) but the extracted margin at ss, 1.98 V, 85 C was 3.89 ns. l = 0.6 gives 0.31 % and
+   k = 13.89 there on the schematic, and margins of 6.20 and 4.55 ns in CI (extracted core).
 
 Model
 -----
