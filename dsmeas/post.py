@@ -283,9 +283,8 @@ def powerup(folder):
 
 BENCHES = {"stretch": stretch, "jitter": jitter, "convert": convert, "power": power,
            "headroom": headroom, "timeout": timeout, "armed": armed,
-           "history": history, "powerup": powerup, "core": core_measure}
-BENCHES["boundary"] = boundary_measure
-BENCHES["resolution"] = resolution_measure
+           "history": history, "powerup": powerup, "core": core_measure,
+           "boundary": boundary_measure, "resolution": resolution_measure}
 
 
 def main(argv=None):
