@@ -78,7 +78,7 @@ while trial < 10
   let photon_fall = photon_rise + 1e-9
   let photon_low = photon_rise + 1.1e-9
   alter @vphoton[pwl] = [ 0 0 $&photon_rise 0 $&photon_high $supply_level $&photon_fall $supply_level $&photon_low 0 ]
-  tran 100p 150.013n
+  tran 100p 150.013n 0 1n
   if v(stopped)[length(v(stopped)) - 1] > $half_supply
     let caught = lead
   else
@@ -97,7 +97,8 @@ save v(clk) v(photon) v(discharge) v(comp)
 stop when v(discharge) > $half_supply when v(comp) < $half_supply
 
 * convert photons in 10 ps steps, half a step off the boundary
-* Every run goes to a plot of its own, so the loop's vectors are kept in const.
+* Every run goes to a plot of its own, so the loop's vectors are kept in const. Steps of up to
+* 1 ns on the linear discharge keep the stretched times within 8 ps of 100 ps steps.
 setplot const
 let boundary = (caught + missed) / 2
 let step = -10
@@ -110,7 +111,7 @@ while step < 10
   let photon_fall = photon_rise + 1e-9
   let photon_low = photon_rise + 1.1e-9
   alter @vphoton[pwl] = [ 0 0 $&photon_rise 0 $&photon_high $supply_level $&photon_fall $supply_level $&photon_low 0 ]
-  tran 100p 150.013n
+  tran 100p 150.013n 0 1n
   meas tran photon_edge when v(photon)=$half_supply rise=1
 
   * mark a photon that never stopped, or a comparator that never fell, for the post-processing

@@ -3,15 +3,15 @@
 
 module model_stretch;
 
-    localparam int COUNT = 21;
-
     logic charge = 0;
     logic discharge = 0;
     logic reset_cap = 1;
     logic comp;
     real  interval;
     real  stop_time;
-    int   index;
+    string path;
+    int   file;
+    int   count;
 
     ds_model_core core (
         .charge    (charge),
@@ -20,10 +20,16 @@ module model_stretch;
         .comp      (comp)
     );
 
-    // Convert 0.3 to 4.3 ns in 0.2 ns steps, as the transistor bench does
+    // Convert each interval of the file, one a line in ns, as the transistor bench did
     initial begin
-        for (index = 0; index < COUNT; index++) begin
-            interval = 0.3 + 0.2 * index;
+        if (!$value$plusargs("intervals=%s", path))
+            $fatal(1, "model_stretch: give +intervals=FILE");
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "model_stretch: cannot open %s", path);
+        count = 0;
+        while ($fscanf(file, "%f\n", interval) == 1) begin
+            count++;
             reset_cap = 1;
             charge = 0;
             discharge = 0;
@@ -37,7 +43,7 @@ module model_stretch;
             fork : waiting
                 begin
                     @(negedge comp);
-                    $display("stretch %.4f %.6f", interval, $realtime - stop_time);
+                    $display("stretch %.6f %.6f", interval, $realtime - stop_time);
                     disable waiting;
                 end
                 begin
@@ -45,6 +51,9 @@ module model_stretch;
                 end
             join
         end
+        $fclose(file);
+        if (count == 0)
+            $fatal(1, "model_stretch: %s holds no interval", path);
         $finish;
     end
 

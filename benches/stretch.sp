@@ -1,76 +1,147 @@
-Demi-stretch stretch factor and linearity
+Demi-stretch stretch factor and linearity through the photon and clock ports
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include $ROOT/circuits/ds_core.spice
-.include $ROOT/circuits/ds_comparator.spice
-.include $ROOT/circuits/ds_drive.spice
-
-.param tint=1n
-.param tedge=100p
-.param treset=3n
-.param tstart=5n
-
+.include $ROOT/circuits/demi_stretch.spice
 .include $ROOT/benches/references.inc
 
-* commands from bench edges through 50 Ohm
+.param tedge=100p
+.param treset=0.8n
+.param tarm=1.2n
+
+* clock, reset, arm and photon through 50 Ohm, with 100 ps edges
+* The runs below give the clock only the edges that bear on the photon: the 6.05 ns edge that
+* stops it, and the edge 4 ns earlier when the photon comes ahead of that one. The clock then
+* stays high, because a later edge can no longer move the stop.
+vclock clock_source 0 pwl(0 0 6n 0 6.1n {vddd})
+rclock clock_source clk 50
 vreset reset_source 0 pwl(0 {vddd} {treset} {vddd} {treset+tedge} 0)
-rreset reset_source reset_cap 50
-vcharge charge_source 0 pwl(0 0 {tstart-tedge/2} 0 {tstart+tedge/2} {vddd}
-+ {tstart+tint-tedge/2} {vddd} {tstart+tint+tedge/2} 0)
-rcharge charge_source charge 50
-vdischarge discharge_source 0 pwl(0 0 {tstart+tint-tedge/2} 0 {tstart+tint+tedge/2} {vddd})
-rdischarge discharge_source discharge 50
+rreset reset_source reset_in 50
+varm arm_source 0 pwl(0 0 {tarm} 0 {tarm+tedge} {vddd})
+rarm arm_source arm_in 50
+* The photon's times are set by the runs below.
+vphoton photon_source 0 pwl(0 0 5.5n 0 5.6n {vddd} 6.5n {vddd} 6.6n 0)
+rphoton photon_source photon 50
 
-* core, comparator and drivers as in demi_stretch
-xcore vdda 0 iref vref cap src_cap_b src_dump_b snk_cap snk_dump rst rst_b vcmp_p vcmp_n ds_core
-xcomparator vdda 0 cap vref vcmp_p vcmp_n cmp_out ds_comparator
-xdrive vddd 0 charge discharge reset_cap cmp_out src_cap_b src_dump_b snk_cap snk_dump rst rst_b comp ds_drive
-cw_src_cap_b src_cap_b 0 8f
-cw_src_dump_b src_dump_b 0 8f
-cw_snk_cap snk_cap 0 8f
-cw_snk_dump snk_dump 0 8f
-cw_rst rst 0 8f
-cw_rst_b rst_b 0 8f
-cw_cmp_out cmp_out 0 5f
-cw_cap cap 0 3f
+* converter
+xdut vdda 0 vddd 0 iref vref photon clk arm reset_cap stopped comp demi_stretch
 
-* synchroniser flop as the load of comp
-xload comp vddd 0 0 vddd vddd comp_q sky130_fd_sc_hd__dfxtp_1
+* the logic's outputs and inputs as kit buffers
+xarm_buffer arm_in 0 0 vddd vddd arm sky130_fd_sc_hd__buf_2
+xreset_buffer reset_in 0 0 vddd vddd reset_cap sky130_fd_sc_hd__buf_2
+xstopped_load stopped 0 0 vddd vddd stopped_load sky130_fd_sc_hd__buf_1
+xcomp_load comp 0 0 vddd vddd comp_load sky130_fd_sc_hd__buf_1
+cw_stopped stopped 0 5f
+cw_comp comp 0 5f
 
 .control
 set num_threads=1
-option klu
-save v(src_cap_b) v(comp) v(cap) v(vddd)
+* Tighten the charge tolerance, which otherwise sets the error on CAP and scatters the
+* stretched time of neighbouring intervals.
+option klu reltol=3e-4 chgtol=1e-15
+save v(vddd)
 op
+let half = v(vddd) / 2
 let supply = v(vddd)
-set supply = "$&supply"
-* Tighten reltol rather than the step. 100 ps steps at reltol 1e-4 land within 5 ps of 10 ps
-* steps, in a third of the time of 20 ps steps.
-option reltol=1e-4
-* end each run when the comparator falls
-stop when v(comp) < 0.9
+set half_supply = "$&half"
+set supply_level = "$&supply"
+
+* find the arming delay: the shortest photon lead on the 6.05 ns clock edge that still stops there
+* Six halvings of 0.18 to 0.50 ns leave 5 ps, and the range holds the mismatch samples.
+* Each trial stops at 7.5 ns, after the slowest stop. The reset stays closed, because CAP has
+* no bearing on the decision. Every run ends off the nanosecond grid, where ngspice can stall
+* on a last step of 1e-23 s.
+alter @vreset[pwl] = [ 0 $supply_level 1e-9 $supply_level ]
 setplot const
-let count = 21
-let index = 0
-shell rm -f stretch.dat
-while index < count
-  * Alter the commands in place, because alterparam and reset would read the netlist again
-  let interval = 0.3e-9 + index * 0.2e-9
-  let start_low = 4.95e-9
-  let start_high = 5.05e-9
-  let stop_low = 5e-9 + interval - 0.05e-9
-  let stop_high = stop_low + 0.1e-9
-  alter @vcharge[pwl] = [ 0 0 $&start_low 0 $&start_high $supply $&stop_low $supply $&stop_high 0 ]
-  alter @vdischarge[pwl] = [ 0 0 $&stop_low 0 $&stop_high $supply ]
-  * End off the nanosecond grid, where ngspice stalls on a 1e-23 s last step
-  let tstop = 5e-9 + 15 * interval + 20.013e-9
-  tran 100p $&tstop
-  meas tran gate_on when v(src_cap_b)=0.9 fall=1
-  meas tran gate_off when v(src_cap_b)=0.9 rise=1
-  meas tran trip when v(comp)=0.9 fall=1
-  let stretched = trip - (5e-9 + interval)
-  let gate = gate_off - gate_on
-  echo "$&interval $&gate $&stretched" >> stretch.dat
+let search_low = 0.18e-9
+let search_high = 0.50e-9
+let caught = search_high
+let missed = search_low
+let trial = 0
+delete all
+save v(stopped)
+stop when time > 7.5n
+while trial < 6
   setplot const
+  destroy all
+  let lead = (caught + missed) / 2
+  let photon_rise = 6.0e-9 - lead
+  let photon_high = photon_rise + 0.1e-9
+  let photon_fall = photon_rise + 1e-9
+  let photon_low = photon_rise + 1.1e-9
+  alter @vphoton[pwl] = [ 0 0 $&photon_rise 0 $&photon_high $supply_level $&photon_fall $supply_level $&photon_low 0 ]
+  tran 100p 150.013n 0 1n
+  if v(stopped)[length(v(stopped)) - 1] > $half_supply
+    let caught = lead
+  else
+    let missed = lead
+  end
+  let trial = trial + 1
+end
+echo "search_low $&search_low" > stretch.dat
+echo "search_high $&search_high" >> stretch.dat
+echo "arming_missed $&missed" >> stretch.dat
+echo "arming_caught $&caught" >> stretch.dat
+
+* space the intervals at most 0.2 ns apart from just above the arming delay to the top
+* The top keeps 20 ps inside the range, whose end is 4 ns plus the arming delay.
+setplot const
+let first = caught + 10e-12
+let top = missed + 3.98e-9
+if top > 4.3e-9
+  let top = 4.3e-9
+end
+let count = ceil((top - first) / 0.2e-9 - 1e-6) + 1
+let pitch = (top - first) / (count - 1)
+echo "intervals $&count" >> stretch.dat
+
+* release the reset at 0.8 ns again, as the source line above does
+alter @vreset[pwl] = [ 0 $supply_level 0.8e-9 $supply_level 0.9e-9 0 ]
+
+* end each conversion once the comparator falls after the stop
+delete all
+save v(clk) v(photon) v(xdut.discharge) v(xdut.src_cap_b) v(comp)
+stop when v(xdut.discharge) > $half_supply when v(comp) < $half_supply
+
+* convert each interval, the photon ahead of the 6.05 ns edge
+* Every run goes to a plot of its own, so the loop's vectors are kept in const. Steps of up to
+* 1 ns on the linear discharge move the stretched times by less than 8 ps from 100 ps steps.
+setplot const
+let index = 0
+while index < count
+  setplot const
+  destroy all
+  let lead = first + index * pitch
+  let photon_rise = 6.0e-9 - lead
+  let photon_high = photon_rise + 0.1e-9
+  let photon_fall = photon_rise + 1e-9
+  let photon_low = photon_rise + 1.1e-9
+  alter @vphoton[pwl] = [ 0 0 $&photon_rise 0 $&photon_high $supply_level $&photon_fall $supply_level $&photon_low 0 ]
+  if lead > 4e-9
+    alter @vclock[pwl] = [ 0 0 2e-9 0 2.1e-9 $supply_level 4e-9 $supply_level 4.1e-9 0 6e-9 0 6.1e-9 $supply_level ]
+  else
+    alter @vclock[pwl] = [ 0 0 6e-9 0 6.1e-9 $supply_level ]
+  end
+  tran 100p 150.013n 0 1n
+  meas tran photon_edge when v(photon)=$half_supply rise=1
+
+  * mark a photon that never stopped, a gate that never opened or a comparator that never fell
+  set stop_text = "none none"
+  if vecmax(v(xdut.discharge)) > $half_supply
+    meas tran window_stop when v(xdut.discharge)=$half_supply rise=1
+    meas tran stop_edge when v(clk)=$half_supply rise=last to=$&window_stop
+    set stop_text = "$&stop_edge $&window_stop"
+  end
+  set gate_text = "none none"
+  if vecmin(v(xdut.src_cap_b)) < $half_supply
+    meas tran gate_on when v(xdut.src_cap_b)=$half_supply fall=1
+    meas tran gate_off when v(xdut.src_cap_b)=$half_supply rise=1
+    set gate_text = "$&gate_on $&gate_off"
+  end
+  set fall_text = "none"
+  if v(comp)[length(v(comp)) - 1] < $half_supply
+    meas tran fall when v(comp)=$half_supply fall=last
+    set fall_text = "$&fall"
+  end
+  echo "conversion $&lead $&photon_edge $stop_text $gate_text $fall_text" >> stretch.dat
   let index = index + 1
 end
 .endc

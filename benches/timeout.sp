@@ -44,7 +44,7 @@ xload comp vddd 0 0 vddd vddd comp_q sky130_fd_sc_hd__dfxtp_1
 * edges would otherwise set the time step of the long conversion.
 vclock clock_source 0 pulse(0 {vddd} 2n 100p 100p 1.9n 4n 3)
 rclock clock_source clk 50
-varm arm_source 0 pwl(0 0 1n 0 1.1n {vddd})
+varm arm_source 0 pwl(0 0 0.5n 0 0.6n {vddd})
 rarm arm_source arm 50
 vphoton photon_source 0 pwl(0 0 {tphoton} 0 {tphoton+0.1n} {vddd} {tphoton+1n} {vddd} {tphoton+1.1n} 0)
 rphoton photon_source photon 50
@@ -63,11 +63,13 @@ let supply = v(vddd)
 set half_supply = "$&half"
 set supply = "$&supply"
 
-* find the arming delay: the shortest photon lead on the 6.05 ns clock edge that still stops there
+* find the arming delay: the shortest photon lead on the 2.05 ns clock edge that still stops there
 * Seven halvings of 0.15 to 0.67 ns leave 4.1 ps, and the range holds the mismatch samples,
-* which reach 0.45 ns at ss_cold. The stop settles by 7.0 ns at the slowest corner, so each
-* trial ends at 7.5 ns. The photon source is altered in place rather than through alterparam
-* and reset, which would read the netlist again for every trial.
+* which reach 0.45 ns at ss_cold. The clock has been low since the operating point, as it is
+* for the 2 ns ahead of any edge, and ARM rises 0.7 ns ahead of the earliest photon. The stop
+* settles by 3.0 ns at the slowest corner, so each trial ends at 3.5 ns, which the 20 ps step
+* makes half as long as a trial on the next edge. The photon source is altered in place rather
+* than through alterparam and reset, which would read the netlist again for every trial.
 setplot const
 let search_low = 0.15e-9
 let search_high = 0.67e-9
@@ -76,12 +78,12 @@ let missed = search_low
 let step = 0
 while step < 7
   let lead = (caught + missed) / 2
-  let photon_start = 6.0e-9 - lead
+  let photon_start = 2.0e-9 - lead
   let photon_top = photon_start + 0.1e-9
   let photon_end = photon_start + 1e-9
   let photon_low = photon_start + 1.1e-9
   alter @vphoton[pwl] = [ 0 0 $&photon_start 0 $&photon_top $supply $&photon_end $supply $&photon_low 0 ]
-  tran 20p 7.513n
+  tran 20p 3.513n
   if v(stopped)[length(v(stopped)) - 1] > $half_supply
     let caught = lead
   else

@@ -1,22 +1,33 @@
 * Steering switch drivers
 .subckt ds_drive VDDD VSSD CHARGE DISCHARGE RESET_CAP CMP_IN SRC_CAP_B SRC_DUMP_B SNK_CAP SNK_DUMP RST RST_B COMP
 
-* tap the source delay chain
+* tap the source start chain
 * The CAP switch leads on both edges and the dump switch follows three stages later. At the start both
 * are on for a moment while CAP sits at VREF, which only costs a fixed charge. A break at the start would
 * park the gap charge on the mirror drain and hand it to CAP too slowly for short intervals.
+* CHARGE carries only the start and DISCHARGE only the stop, each down its own chain, so no pulse
+* as short as the interval passes through a gate before the switch drivers.
+Xsrc_spare CHARGE VSSD VSSD VDDD VDDD src_spare sky130_fd_sc_hd__inv_1 $ loads CHARGE as the sink chain loads DISCHARGE
 Xsrc_tap0 CHARGE VSSD VSSD VDDD VDDD src_tap0 sky130_fd_sc_hd__inv_2
 Xsrc_tap1 src_tap0 VSSD VSSD VDDD VDDD src_tap1 sky130_fd_sc_hd__inv_2
 Xsrc_tap2 src_tap1 VSSD VSSD VDDD VDDD src_tap2 sky130_fd_sc_hd__inv_2
 Xsrc_tap3 src_tap2 VSSD VSSD VDDD VDDD src_tap3 sky130_fd_sc_hd__inv_2
 Xsrc_tap4 src_tap3 VSSD VSSD VDDD VDDD src_tap4 sky130_fd_sc_hd__inv_2
 Xsrc_tap5 src_tap4 VSSD VSSD VDDD VDDD src_tap5 sky130_fd_sc_hd__inv_2
-Xsrc_tap6 src_tap5 VSSD VSSD VDDD VDDD src_tap6 sky130_fd_sc_hd__inv_2
-Xsrc_tap6_load src_tap6 VSSD VSSD VDDD VDDD src_spare sky130_fd_sc_hd__inv_2 $ matches tap3 load, evens the gaps
+
+* tap the source stop chain
+* Three stages to the CAP switch against the start chain's four, because the nand's second input
+* must fall at the stop. The source gate is then open for the interval less 20 to 75 ps over the
+* corners and crossings, the same for every interval at one corner.
+Xstop_tap0 DISCHARGE VSSD VSSD VDDD VDDD stop_tap0 sky130_fd_sc_hd__inv_2
+Xstop_tap1 stop_tap0 VSSD VSSD VDDD VDDD stop_tap1 sky130_fd_sc_hd__inv_2
+Xstop_tap2 stop_tap1 VSSD VSSD VDDD VDDD stop_tap2 sky130_fd_sc_hd__inv_2
+Xstop_tap3 stop_tap2 VSSD VSSD VDDD VDDD stop_tap3 sky130_fd_sc_hd__inv_2
+Xstop_tap4 stop_tap3 VSSD VSSD VDDD VDDD stop_tap4 sky130_fd_sc_hd__inv_2
 
 * drive the source switches
-Xsrc_cap src_tap3 VDDD VSSD VSSD VDDD VDDD SRC_CAP_B sky130_fd_sc_hd__nand2_2 $ x2 evens rise and fall delay
-Xsrc_dump src_tap6 VDDD VSSD VSSD VDDD VDDD SRC_DUMP_B sky130_fd_sc_hd__nand2_2 $ same gate as src_cap
+Xsrc_cap src_tap3 stop_tap2 VSSD VSSD VDDD VDDD SRC_CAP_B sky130_fd_sc_hd__nand2_2 $ x2 evens rise and fall delay
+Xsrc_dump src_tap5 stop_tap4 VSSD VSSD VDDD VDDD SRC_DUMP_B sky130_fd_sc_hd__and2_2
 
 * tap the sink delay chain
 * A single stage of separation is enough here because the two-stage gates add their own skew.

@@ -60,13 +60,19 @@ Xstart_allow2 start_allow1 VSSD VSSD VDDD VDDD start_allow2 sky130_fd_sc_hd__buf
 Xstart_trim start_allow2 VSSD VSSD VDDD VDDD start_stop sky130_fd_sc_hd__buf_1 $ evens the start with the stop
 Xstart high_tie high_tie start_stop low_tie low_tie VSSD VSSD VDDD VDDD start_b sky130_fd_sc_hd__a32oi_1
 Xstart_level start_b VSSD VSSD VDDD VDDD seen_late sky130_fd_sc_hd__inv_1
-Xstart_spare seen_late VSSD VSSD VDDD VDDD start_spare sky130_fd_sc_hd__inv_1 $ load that evens the start with the stop
+* load seen_late as stop is loaded, so the start and the stop reach their and3 alike
+Xstart_spare_hold low_tie low_tie low_tie seen_late high_tie VSSD VSSD VDDD VDDD start_spare_hold sky130_fd_sc_hd__a32oi_1
+Xstart_spare_flag seen_late ARM VSSD VSSD VDDD VDDD start_spare_flag sky130_fd_sc_hd__and2_2
+Xstart_spare_late seen_late VSSD VSSD VDDD VDDD start_spare_late sky130_fd_sc_hd__buf_1
 
 * drive the outputs
-* Gate CHARGE with ARM as well, because seen_late lags the reset and would leave a pulse on CHARGE when ARM falls.
-Xcharge stop_b seen_late ARM VSSD VSSD VDDD VDDD CHARGE sky130_fd_sc_hd__and3_2  $ drives two tap chains
-Xarm_low ARM VSSD VSSD VDDD VDDD arm_b sky130_fd_sc_hd__inv_1
-Xdischarge stop_b arm_b VSSD VSSD VDDD VDDD DISCHARGE sky130_fd_sc_hd__nor2_2
+* CHARGE and DISCHARGE rise through like and3 gates behind like inverters. CHARGE falls a buffer
+* and an inverter after the stop, so its rise always runs to the rail, and with ARM, because
+* seen_late lags the reset. The drivers end the charge from DISCHARGE.
+Xstop_late0 stop VSSD VSSD VDDD VDDD stop_late0 sky130_fd_sc_hd__buf_1
+Xstop_late1 stop_late0 VSSD VSSD VDDD VDDD stop_late_b sky130_fd_sc_hd__inv_1
+Xcharge stop_late_b seen_late ARM VSSD VSSD VDDD VDDD CHARGE sky130_fd_sc_hd__and3_2
+Xdischarge high_tie stop ARM VSSD VSSD VDDD VDDD DISCHARGE sky130_fd_sc_hd__and3_2
 Xstopped stop ARM VSSD VSSD VDDD VDDD STOPPED sky130_fd_sc_hd__and2_2        $ wire to the logic
 
 * add wire load
@@ -74,6 +80,7 @@ cw_charge CHARGE VSSD 3f
 cw_discharge DISCHARGE VSSD 3f
 cw_flag flag VSSD 2f
 cw_stop stop VSSD 2f
+cw_seen seen_late VSSD 2f
 cw_photon PHOTON VSSD 2f
 cw_clock clock_latch VSSD 3f
 .ends

@@ -17,8 +17,8 @@ from dsmeas import MeasurementError  # noqa: E402
 from dsmeas.codes import LSB_S  # noqa: E402
 from dsmeas.fit import stretch_fit  # noqa: E402
 from dsmeas.modelbench import stretch_lines  # noqa: E402
-from dsmeas.post import read_rows  # noqa: E402
 from dsmeas.schedule import convert_frames  # noqa: E402
+from dsmeas.stretch import read_sweep  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
@@ -33,13 +33,14 @@ def bench_folder(run, bench, corner):
 
 
 def transistor_stretch(run, corner):
-    rows = read_rows(bench_folder(run, "stretch", corner) / "stretch.dat", 3, 21)
-    return rows[:, 0], rows[:, 2]
+    sweep = read_sweep(bench_folder(run, "stretch", corner) / "stretch.dat")
+    return sweep.applied, sweep.stretched
 
 
 def model_stretch(run, corner):
-    log = bench_folder(run, "model", corner) / "model_stretch.log"
-    return stretch_lines(log.read_text().splitlines())
+    folder = bench_folder(run, "model", corner)
+    count = read_sweep(folder / "stretch.dat").leads.size
+    return stretch_lines((folder / "model_stretch.log").read_text().splitlines(), count)
 
 
 def save(figure, name):
@@ -112,8 +113,8 @@ def plot_mismatch(run):
         raise MeasurementError("the run holds fewer than 2 mismatch samples of the stretch bench at tt")
     factors = []
     for folder in folders:
-        rows = read_rows(folder / "stretch.dat", 3, 21)
-        factors.append(stretch_fit(rows[:, 0], rows[:, 2])[0])
+        sweep = read_sweep(folder / "stretch.dat")
+        factors.append(stretch_fit(sweep.applied, sweep.stretched)[0])
     factors = np.array(factors)
     figure, axes = plt.subplots(figsize=(5, 3.2))
     axes.hist(factors, bins=10, color="grey", edgecolor="black")

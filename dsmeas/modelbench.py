@@ -16,14 +16,14 @@ from dsmeas.frames import assign
 from dsmeas.model import (PRESET_V, VREF_V, core_parameters, format_parameters, source_and_sink, static_trip,
                           window_parameters)
 from dsmeas.oplog import check_log
-from dsmeas.post import environment_float, jitter_estimate, read_named, read_rows
+from dsmeas.post import environment_float, jitter_estimate, read_named
 from dsmeas.schedule import CLOCK_PERIOD_S, FRAME_PITCH, Frame, convert_frames, edge_time
 from dsmeas.spicerun import ROOT, run_deck, signoff_paths
+from dsmeas.stretch import read_sweep
 from dsmeas.timeout import LAST_SAMPLE_CLOCK
 from dsmeas.wave import read_table
 
 MODEL_SOURCES = ("model/ds_model_parameters.sv", "model/ds_model_core.sv", "model/ds_model.sv")
-STRETCH_INTERVALS_S = 0.3e-9 + 0.2e-9 * np.arange(21)
 
 # Code density: photons over four clock periods ahead of an edge, one frame every 32 clocks
 DENSITY_COUNT = 100_000
@@ -32,12 +32,17 @@ DENSITY_PITCH = 32
 DENSITY_SPREAD_S = 16e-9
 
 
-def block_parameters(folder, header, netlist, half_supply):
-    """Simulate the blocks and return the model's parameters, without jitter."""
+def dc_parameters(folder, header, netlist, half_supply):
+    """Sweep the source, the sink and the comparator, and return their fits and the static trip."""
     check_log(run_deck("model_dc", folder, header, netlist), analyses=3, marker="No. of Data Rows")
     currents = source_and_sink(read_table(folder / "model_source.dat"), read_table(folder / "model_sink.dat"))
     trip = read_table(folder / "model_trip.dat")
-    trip_v = static_trip(trip["v-sweep"], trip["v(comp)"], half_supply)
+    return currents, static_trip(trip["v-sweep"], trip["v(comp)"], half_supply)
+
+
+def block_parameters(folder, header, netlist, half_supply):
+    """Simulate the blocks and return the model's parameters, without jitter."""
+    currents, trip_v = dc_parameters(folder, header, netlist, half_supply)
 
     check_log(run_deck("model_core", folder, header, netlist), analyses=2)
     core = core_parameters(read_table(folder / "model_core_short.dat"), read_table(folder / "model_core_long.dat"),
@@ -111,7 +116,7 @@ def icarus(folder, testbench, image, plusargs, timeout_s=1200):
     return run.stdout.splitlines()
 
 
-def stretch_lines(lines, count=21):
+def stretch_lines(lines, count):
     """Return the intervals and stretched times in seconds from 'stretch T S' lines in ns."""
     rows = []
     for line in lines:
@@ -162,10 +167,17 @@ def model(folder, header, netlist, half_supply):
     parameters = write_parameters(folder, values, "model")
     plusargs = [f"+ds_params={parameters}"]
 
-    # Model over the 21 intervals of the stretch bench
-    intervals, stretched = stretch_lines(icarus(folder, "model_stretch.sv", "model_stretch.vvp", plusargs))
-    if not np.allclose(intervals, STRETCH_INTERVALS_S, atol=1e-13):
-        raise MeasurementError("the model ran other intervals than the stretch bench")
+    # Transistors through the photon and clock ports, then the model over the same intervals
+    text = run_deck("stretch", folder, header, netlist)
+    sweep = read_sweep(folder / "stretch.dat")
+    check_log(text, analyses=sweep.analyses())
+    k_transistors, inl_transistors = stretch_fit(sweep.applied, sweep.stretched)
+    intervals_path = folder / "model_intervals.txt"
+    intervals_path.write_text("".join(f"{interval * 1e9:.6f}\n" for interval in sweep.applied))
+    intervals, stretched = stretch_lines(icarus(folder, "model_stretch.sv", "model_stretch.vvp",
+                                                plusargs + [f"+intervals={intervals_path}"]), sweep.applied.size)
+    if not np.allclose(intervals, sweep.applied, rtol=0, atol=1e-14):
+        raise MeasurementError("the model ran other intervals than the transistors")
     k_model, inl_model = stretch_fit(intervals, stretched)
 
     # Model and sequencer over the 16 intervals of the convert bench, then the top of the range
@@ -187,11 +199,6 @@ def model(folder, header, netlist, half_supply):
     if not after:
         raise MeasurementError("the model's comparator never fell at the top of the range")
     margin = LAST_SAMPLE_CLOCK * CLOCK_PERIOD_S - (after[0] - stop_edge)
-
-    # Transistors over the same 21 intervals
-    check_log(run_deck("stretch", folder, header, netlist), analyses=21)
-    rows = read_rows(folder / "stretch.dat", 3, 21)
-    k_transistors, inl_transistors = stretch_fit(rows[:, 0], rows[:, 2])
 
     print(f"model codes: {' '.join(str(code) for code in main_codes)}")
     print(f"model_code_error_lsb = {error:.3f}")
@@ -260,17 +267,23 @@ def density(folder, header, netlist, half_supply):
     print(f"dnl_lsb = {dnl:.4f}")
 
 
+def trip(folder, header, netlist, half_supply):
+    _, trip_v = dc_parameters(folder, header, netlist, half_supply)
+    print(f"trip: static trip of the comparator {trip_v * 1e3:.3f} mV, the model's offset from it")
+    print(f"comparator_offset_mv = {(trip_v - (VREF_V - PRESET_V)) * 1e3:.3f}")
+
+
+BENCHES = {"model": model, "density": density, "trip": trip}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="run a model bench")
-    parser.add_argument("bench", choices=("model", "density"))
+    parser.add_argument("bench", choices=sorted(BENCHES))
     arguments = parser.parse_args(argv)
     try:
         folder, header, netlist = signoff_paths()
         half_supply = environment_float("SIGNOFF_VDDD") / 2
-        if arguments.bench == "model":
-            model(folder, header, netlist, half_supply)
-        else:
-            density(folder, header, netlist, half_supply)
+        BENCHES[arguments.bench](folder, header, netlist, half_supply)
     except MeasurementError as error:
         print(f"{arguments.bench}: {error}", file=sys.stderr)
         return 1

@@ -13,7 +13,6 @@ from dsmeas.arming import arming_boundary
 from dsmeas.boundary import measure as boundary_measure
 from dsmeas.codes import code_error, monotonic
 from dsmeas.core import measure as core_measure
-from dsmeas.fit import stretch_fit, stretch_intercept
 from dsmeas.headroom import read_margins
 from dsmeas.frames import assign, gate_intervals, read_codes
 from dsmeas.history import history_spread, stretched_times
@@ -21,6 +20,7 @@ from dsmeas.jitter import BOLTZMANN, combine_rms, integrated_rms, window_charge_
 from dsmeas.oplog import check_log_file
 from dsmeas.powerup import BIAS_LINES, RAMPS_S, final_high, latest_settle, named_columns
 from dsmeas.resolution import measure as resolution_measure
+from dsmeas.stretch import measure as stretch_measure
 from dsmeas.schedule import CLOCK_PERIOD_S, POWER_PITCH, convert_frames, history_frames, power_frames
 from dsmeas.timeout import arming_search, timeout_margin
 from dsmeas.wave import read_table
@@ -48,40 +48,6 @@ def read_text(path):
         return path.read_text()
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error.strerror}") from error
-
-
-def read_rows(path, columns, count):
-    text = read_text(path)
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if len(fields) != columns:
-            raise MeasurementError(f"{path.name} line {number}: {len(fields)} fields, expected {columns}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise MeasurementError(f"{path.name} line {number}: {error}") from error
-    if len(rows) != count:
-        raise MeasurementError(f"{path.name} holds {len(rows)} rows, expected {count}")
-    return np.array(rows)
-
-
-def stretch(folder):
-    check_log_file(folder / "run.log", analyses=21)
-    rows = read_rows(folder / "stretch.dat", 3, 21)
-    applied, gate, stretched = rows.T
-    print("stretch: interval at the switch gates against the applied one")
-    for row in rows:
-        print(f"  applied {row[0] * 1e9:6.3f} ns  gate {row[1] * 1e9:6.3f} ns  stretched {row[2] * 1e9:7.3f} ns")
-    k, inl = stretch_fit(applied, stretched)
-    k_gate, _ = stretch_fit(gate, stretched)
-    print(f"gate_offset_ps = {np.mean(gate - applied) * 1e12:.2f}")
-    print(f"k_gate = {k_gate:.5f}")
-    print(f"k = {k:.5f}")
-    print(f"inl_pct = {inl:.4f}")
-    # The intercept carries the preset, the delays and the comparator offset, so its spread over
-    # mismatch samples, in 4 ns clocks, is the spread of the constant code offset.
-    print(f"intercept_ns = {stretch_intercept(applied, stretched) * 1e9:.4f}")
 
 
 def read_named(path, names):
@@ -281,7 +247,7 @@ def powerup(folder):
     print(f"settle_us = {max(latest_s) * 1e6:.3f}")
 
 
-BENCHES = {"stretch": stretch, "jitter": jitter, "convert": convert, "power": power,
+BENCHES = {"stretch": stretch_measure, "jitter": jitter, "convert": convert, "power": power,
            "headroom": headroom, "timeout": timeout, "armed": armed,
            "history": history, "powerup": powerup, "core": core_measure,
            "boundary": boundary_measure, "resolution": resolution_measure}

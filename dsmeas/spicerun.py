@@ -46,14 +46,45 @@ def compose(template, header, netlist, root=ROOT, cells=LISTED_CELLS):
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise MeasurementError("PDK_ROOT is not set")
-    dropped = {f".include $root/circuits/{cell}.spice" for cell in cells}
     body = []
     for line in lines[1:]:
-        if " ".join(line.split()).lower() in dropped:
-            continue
-        body.append(line.replace("$ROOT", str(root)).replace("$PDK_ROOT", pdk))
+        body.extend(circuit_lines(line, Path(root), cells))
+    body = [line.replace("$ROOT", str(root)).replace("$PDK_ROOT", pdk) for line in body]
     head = [lines[0], f".include {header}", f".include {netlist}"]
     return "\n".join(head + body) + "\n"
+
+
+def circuit_lines(line, root, cells):
+    """Return the lines that stand for one deck line.
+
+    An include of a listed cell's file is dropped, and one of another project circuit is given
+    the project's root. A circuit that includes others, as circuits/demi_stretch.spice does with
+    paths from the project's root, is written out in place, its includes resolved the same
+    way. Any other line stays as it is.
+    """
+    fields = line.split()
+    if len(fields) != 2 or fields[0].lower() != ".include":
+        return [line]
+    name = fields[1]
+    for prefix in ("$ROOT/", "$root/"):
+        if name.startswith(prefix):
+            name = name[len(prefix):]
+    path = Path(name)
+    if path.is_absolute() or path.parent != Path("circuits") or path.suffix != ".spice":
+        return [line]
+    if path.stem in cells:
+        return []
+    kept = [f".include {root / path}"]
+    try:
+        nested = (root / path).read_text().splitlines()
+    except OSError:
+        return kept
+    if not any(entry.split()[:1] == [".include"] for entry in nested):
+        return kept
+    expanded = []
+    for entry in nested:
+        expanded.extend(circuit_lines(entry, root, cells))
+    return expanded
 
 
 def run_deck(name, folder, header, netlist, timeout_s=1200):

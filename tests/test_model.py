@@ -260,17 +260,20 @@ def test_parameter_file_refuses_missing_extra_or_nan(values):
 
 # The model in Icarus
 
-def run_stretch(tmp_path, text):
+def run_stretch(tmp_path, text, intervals_text="".join(f"{0.3 + 0.2 * index:.6f}\n" for index in range(21))):
     iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
     assert iverilog and vvp, "Icarus Verilog is not on the PATH"
     parameters = tmp_path / "model.params"
     parameters.write_text(text)
+    intervals = tmp_path / "intervals.txt"
+    if intervals_text is not None:
+        intervals.write_text(intervals_text)
     image = tmp_path / "model_stretch.vvp"
     subprocess.run([iverilog, "-g2012", "-Wall", "-s", "model_stretch", "-o", str(image)]
                    + [str(path) for path in MODEL] + [str(ROOT / "benches/model_stretch.sv")],
                    check=True, capture_output=True, text=True)
-    return subprocess.run([vvp, "-n", str(image), f"+ds_params={parameters}"], capture_output=True, text=True,
-                          timeout=60)
+    return subprocess.run([vvp, "-n", str(image), f"+ds_params={parameters}", f"+intervals={intervals}"],
+                          capture_output=True, text=True, timeout=60)
 
 
 def stretched(run):
@@ -319,6 +322,23 @@ def test_model_refuses_a_bad_parameter_file(tmp_path, edit):
     run = run_stretch(tmp_path, edit(text))
     assert "FATAL" in run.stdout + run.stderr or run.returncode != 0
     assert not [line for line in run.stdout.splitlines() if line.startswith("stretch ")]
+
+
+def test_model_converts_the_intervals_of_its_file(tmp_path):
+    text = format_parameters(typical_values(), "test")
+    run = run_stretch(tmp_path, text, "0.412345\n4.287654\n")
+    rows = [line.split() for line in run.stdout.splitlines() if line.startswith("stretch ")]
+    assert [float(row[1]) for row in rows] == [0.412345, 4.287654]
+
+
+@pytest.mark.parametrize("intervals_text", [None, "", "0.5\nhalf\n"])
+def test_model_refuses_a_missing_or_empty_interval_file(tmp_path, intervals_text):
+    run = run_stretch(tmp_path, format_parameters(typical_values(), "test"), intervals_text)
+    if intervals_text is None or not intervals_text:
+        assert "FATAL" in run.stdout + run.stderr
+    else:
+        # The model stops at the garbled line, so the bench finds fewer intervals than it wrote
+        assert len([line for line in run.stdout.splitlines() if line.startswith("stretch ")]) == 1
 
 
 def test_step_at_the_stop_moves_only_the_intercept(tmp_path):

@@ -14,7 +14,7 @@ from dsmeas.spicerun import compose
 
 def test_stretch_lines_known_answer():
     lines = [f"stretch {0.3 + 0.2 * index:.4f} {4.2 + 2.8 * index:.6f}" for index in range(21)]
-    interval, stretched = stretch_lines(["model_stretch: start"] + lines)
+    interval, stretched = stretch_lines(["model_stretch: start"] + lines, 21)
     assert interval[0] == pytest.approx(0.3e-9)
     assert stretched[-1] == pytest.approx(60.2e-9)
     slope = np.polyfit(interval, stretched, 1)[0]
@@ -28,7 +28,7 @@ def test_stretch_lines_known_answer():
 ])
 def test_stretch_lines_refuse_short_or_garbled_output(lines):
     with pytest.raises(MeasurementError):
-        stretch_lines(lines)
+        stretch_lines(lines, 21)
 
 
 # Frame events
@@ -121,6 +121,18 @@ def test_compose_takes_the_listed_cells_from_the_netlist(monkeypatch):
     assert ".include /project/circuits/ds_drive.spice" in lines
     assert ".include /kit/sky130A/cells.spice" in lines
     assert not [line for line in lines if "ds_core.spice" in line or "ds_comparator.spice" in line]
+
+
+def test_compose_writes_out_a_circuit_that_includes_others(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    circuits = tmp_path / "circuits"
+    circuits.mkdir()
+    (circuits / "top.spice").write_text("* Top\n.include circuits/ds_core.spice\n.include circuits/part.spice\n"
+                                        ".subckt top A\n.ends\n")
+    (circuits / "part.spice").write_text("* Part\n.subckt part A\n.ends\n")
+    deck = "Bench title\n.include $ROOT/circuits/top.spice\n.end\n"
+    lines = compose(deck, "/run/header.spice", "/run/cells.spice", root=tmp_path).splitlines()
+    assert lines[3:] == ["* Top", f".include {circuits / 'part.spice'}", ".subckt top A", ".ends", ".end"]
 
 
 @pytest.mark.parametrize("deck", ["* no title\n.end\n", "Title\n.include x\n", ""])

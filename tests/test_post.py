@@ -6,20 +6,10 @@ import numpy as np
 import pytest
 
 from dsmeas import MeasurementError
-from dsmeas.post import main, read_named, read_rows
+from dsmeas.post import main, read_named
 from dsmeas.powerup import BIAS_LINES, RAMPS_S
 
 CASES = Path(__file__).parent / "cases"
-
-
-def test_rows_are_counted_and_parsed():
-    rows = read_rows(CASES / "stretch_three_rows.dat", 3, 3)
-    assert rows.shape == (3, 3)
-    assert rows[1, 2] == pytest.approx(1.87723e-08)
-    with pytest.raises(MeasurementError, match="3 rows, expected 21"):
-        read_rows(CASES / "stretch_three_rows.dat", 3, 21)
-    with pytest.raises(MeasurementError, match="fields"):
-        read_rows(CASES / "stretch_three_rows.dat", 4, 3)
 
 
 def test_named_values_need_every_name():
