@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from dsmeas import MeasurementError
+from dsmeas import MeasurementError, split_lines
 from dsmeas.oplog import check_log_file
 from dsmeas.schedule import CLOCK_PERIOD_S
 from dsmeas.timeout import arming_search
@@ -22,10 +22,7 @@ GROUP_NAMES = ("earlier", "next")
 
 def read_results(path):
     """Return the search values and one row (lead, photon, stop edge, window stop, fall) a photon."""
-    try:
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}") from error
+    lines = split_lines(path)
     search = {}
     rows = []
     for number, fields in enumerate(lines, 1):

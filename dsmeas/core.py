@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from dsmeas import MeasurementError
+from dsmeas import MeasurementError, split_lines
 from dsmeas.fit import stretch_fit
 from dsmeas.oplog import check_log_file
 from dsmeas.wave import crossings, read_table
@@ -16,10 +16,7 @@ LEAST_RISE_V = 0.002
 
 def read_windows(path):
     """Return the run indices and charge windows that the deck lists, one 'INDEX WINDOW' a line."""
-    try:
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}") from error
+    lines = split_lines(path)
     runs = []
     for number, fields in enumerate(lines, 1):
         try:

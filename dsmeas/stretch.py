@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from dsmeas import MeasurementError
+from dsmeas import MeasurementError, split_lines
 from dsmeas.boundary import SAME_EDGE_S, conversion_times, number_of
 from dsmeas.fit import stretch_fit, stretch_intercept
 from dsmeas.oplog import check_log_file
@@ -43,10 +43,7 @@ def read_results(path):
     A gate that never opened reads as two NaNs. A photon that never stopped, or a comparator
     that never fell, gives no stretched time and fails.
     """
-    try:
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}") from error
+    lines = split_lines(path)
     search = {}
     count = None
     rows = []
