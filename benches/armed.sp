@@ -6,9 +6,10 @@ Demi-stretch armed level against the comparator trip
 .include $ROOT/benches/references.inc
 
 .param tedge=100p
-.param treset=6n
+.param treset=1n
 
-* reset released from a bench edge through 50 Ohm
+* reset released from a bench edge through 50 Ohm, 1 ns after the operating point, which
+* nothing moves before it
 vreset reset_source 0 pwl(0 {vddd} {treset} {vddd} {treset+tedge} 0)
 rreset reset_source reset_cap 50
 
@@ -33,12 +34,12 @@ rprobe probe cap 1e15
 .control
 set num_threads=1
 save v(cap) v(comp) v(vref) v(vddd)
-tran 10p 30n
+tran 10p 25n
 let half = v(vddd)[0] / 2
-meas tran reset_level find v(cap) at=5.9n
-meas tran rest_level find v(cap) at=29n
-meas tran vref_level find v(vref) at=29n
-meas tran comp_armed find v(comp) at=29n
+meas tran reset_level find v(cap) at=0.9n
+meas tran rest_level find v(cap) at=24n
+meas tran vref_level find v(vref) at=24n
+meas tran comp_armed find v(comp) at=24n
 echo "reset_level $&reset_level" > armed.dat
 echo "rest_level $&rest_level" >> armed.dat
 echo "vref_level $&vref_level" >> armed.dat

@@ -32,12 +32,18 @@ DENSITY_PITCH = 32
 DENSITY_SPREAD_S = 16e-9
 
 
+def comparator_trip(folder, header, netlist, half_supply):
+    """Sweep the comparator's input down through its trip and return the static trip level."""
+    check_log(run_deck("model_trip", folder, header, netlist), analyses=1, marker="No. of Data Rows")
+    trip = read_table(folder / "model_trip.dat")
+    return static_trip(trip["v-sweep"], trip["v(comp)"], half_supply)
+
+
 def dc_parameters(folder, header, netlist, half_supply):
     """Sweep the source, the sink and the comparator, and return their fits and the static trip."""
-    check_log(run_deck("model_dc", folder, header, netlist), analyses=3, marker="No. of Data Rows")
+    check_log(run_deck("model_dc", folder, header, netlist), analyses=2, marker="No. of Data Rows")
     currents = source_and_sink(read_table(folder / "model_source.dat"), read_table(folder / "model_sink.dat"))
-    trip = read_table(folder / "model_trip.dat")
-    return currents, static_trip(trip["v-sweep"], trip["v(comp)"], half_supply)
+    return currents, comparator_trip(folder, header, netlist, half_supply)
 
 
 def block_parameters(folder, header, netlist, half_supply):
@@ -268,7 +274,7 @@ def density(folder, header, netlist, half_supply):
 
 
 def trip(folder, header, netlist, half_supply):
-    _, trip_v = dc_parameters(folder, header, netlist, half_supply)
+    trip_v = comparator_trip(folder, header, netlist, half_supply)
     print(f"trip: static trip of the comparator {trip_v * 1e3:.3f} mV, the model's offset from it")
     print(f"comparator_offset_mv = {(trip_v - (VREF_V - PRESET_V)) * 1e3:.3f}")
 
