@@ -143,11 +143,14 @@ How a conversion runs
 
 The logic (``ds_control``) runs one frame of at most 25 clocks. It holds the reset switch
 closed for two clocks, then raises ``arm``. The first photon edge while ``arm`` is high starts
-the source into CAP at once. The first rising clock edge at least one arming delay after the
-photon (0.312 ns at tt) stops the source and starts the sink, and sets ``stopped``. The window
-decides which edge that is with a latch that is open while the clock is low, and the stop
-itself is that clock edge delayed by three buffers, so a photon near the boundary moves the
-stop only in the rare case where the latch is still resolving then. From that edge the counter
+the source into CAP after the window's delay. The first rising clock edge at least one arming
+delay after the photon (0.312 ns at tt) stops the source and starts the sink, and sets
+``stopped``. The window decides which edge that is with a latch that is open while the clock is
+low, and the stop itself is that clock edge delayed by three buffers, so a photon near the
+boundary moves the stop only in the rare case where the latch is still resolving then. The
+start and the stop reach the source switch down separate chains of like gates, so the switch
+passes the current for the interval less 30 to 50 ps at the three corners, the same for the
+shortest interval as for the longest (``stretch`` bench). From that edge the counter
 counts every clock edge until the synchronised comparator falls. The code and VALID are then
 registered, ``arm`` falls, and the frame starts again with the reset.
 
@@ -212,33 +215,33 @@ simulations at the same corner. Every figure meets its limit.
      - View
      - Bench
    * - Stretch factor k
-     - 13.856
-     - 13.996
-     - 14.135
+     - 13.869
+     - 14.021
+     - 14.157
      -
      - 13.58 to 14.42
      - extracted core
      - stretch
    * - Stretched-time INL, 0.3 to 4.3 ns
-     - 0.16
-     - 0.37
-     - 0.37
+     - 0.27
+     - 0.42
+     - 0.42
      - % of span
      - 1.0
      - extracted core
      - stretch
    * - Mismatch sigma/mean of k, 30 samples at tt
      -
-     - 0.0056
+     - 0.0059
      -
      -
      - 0.01
      - extracted core
      - stretch
    * - Code error of 16 intervals, offset removed
-     - 0.492
-     - 0.508
-     - 0.508
+     - 0.458
+     - 0.458
+     - 0.458
      - LSB
      - 1.0 at tt, 1.5
      - extracted core
@@ -252,16 +255,16 @@ simulations at the same corner. Every figure meets its limit.
      - extracted core
      - convert
    * - Constant code offset before trim
-     - 0.60
-     - 1.23
-     - 1.23
+     - 0.47
+     - 1.10
+     - 1.10
      - LSB
      - reported
      - extracted core
      - convert
    * - Sigma of the code offset, 30 samples at tt
      -
-     - 0.18
+     - 0.20
      -
      - LSB
      - reported
@@ -285,7 +288,7 @@ simulations at the same corner. Every figure meets its limit.
      - timeout
    * - Analog power at 10 MS/s, full scale
      -
-     - 193.6
+     - 193.7
      -
      - uW
      - 250 at tt
@@ -300,17 +303,17 @@ simulations at the same corner. Every figure meets its limit.
      - extracted core
      - jitter
    * - Code-density DNL, 100,000 photons
-     - 0.017
-     - 0.023
-     - 0.023
+     - 0.029
+     - 0.029
+     - 0.059
      - LSB
      - 0.3 (goal)
      - model
      - density
    * - Model's k against the transistors' k
-     - 0.07
-     - 0.56
-     - 0.56
+     - 0.11
+     - 0.50
+     - 0.50
      - %
      - 1
      - model, extracted core
@@ -322,7 +325,7 @@ simulations at the same corner. Every figure meets its limit.
      - mV
      - -3 to 3
      - schematic
-     - model
+     - trip
    * - Comparator delay on the discharge ramp
      - 3.39
      - 3.43
@@ -332,15 +335,15 @@ simulations at the same corner. Every figure meets its limit.
      - schematic
      - model
    * - Timeout margin at the top of the range
-     - 7.27
-     - 8.59
-     - 12.03
+     - 8.27
+     - 9.02
+     - 12.33
      - ns
      - at least 4
      - extracted core
      - timeout
    * - Timeout margin, least of 30 samples at ss_cold
-     - 5.26
+     - 4.02
      -
      -
      - ns
@@ -348,7 +351,7 @@ simulations at the same corner. Every figure meets its limit.
      - extracted core
      - timeout
    * - Timeout margin at ss, 1.62 V, 85 C
-     - 6.20
+     - 7.35
      -
      -
      - ns
@@ -356,7 +359,7 @@ simulations at the same corner. Every figure meets its limit.
      - extracted core
      - timeout
    * - Timeout margin, least of 30 samples at ss, 1.62 V, 85 C
-     - 4.26
+     - 3.86
      -
      -
      - ns
@@ -364,7 +367,7 @@ simulations at the same corner. Every figure meets its limit.
      - extracted core
      - timeout
    * - Timeout margin at ss, 1.98 V, 85 C
-     - 4.55
+     - 4.95
      -
      -
      - ns
@@ -372,7 +375,7 @@ simulations at the same corner. Every figure meets its limit.
      - extracted core
      - timeout
    * - Timeout margin at ss, 1.98 V, -20 C
-     - 6.02
+     - 6.45
      -
      -
      - ns
@@ -380,15 +383,15 @@ simulations at the same corner. Every figure meets its limit.
      - extracted core
      - timeout
    * - Largest fall of stretched time across the arming boundary
-     - -135.9
-     - -135.9
-     - -117.5
+     - -134.5
+     - -134.5
+     - -129.6
      - ps
      - at most 30
      - extracted core
      - boundary
    * - The same at ss, 1.62 V, 85 C
-     - -125.7
+     - -132.2
      -
      -
      - ps
@@ -404,15 +407,15 @@ simulations at the same corner. Every figure meets its limit.
      - schematic window
      - resolution
    * - Highest CAP level, 4 ns + d
-     - 0.836
-     - 0.850
-     - 0.865
+     - 0.831
+     - 0.848
+     - 0.863
      - V
      - at most 1.0
      - extracted core
      - timeout
    * - Armed margin to the trip, least of 30 samples
-     - 4.98
+     - 4.96
      - 5.47
      - 5.57
      - mV
@@ -420,9 +423,9 @@ simulations at the same corner. Every figure meets its limit.
      - extracted core
      - armed
    * - Armed margin, mean less 3 sigma, 30 samples
-     - 1.47
+     - 1.46
      - 2.20
-     - 2.55
+     - 2.54
      - mV
      - above 0
      - extracted core
@@ -436,9 +439,9 @@ simulations at the same corner. Every figure meets its limit.
      - extracted core
      - armed
    * - Rest history, first frame against a later one
-     - 5.5
-     - 14.3
-     - 21.6
+     - 12.8
+     - 15.4
+     - 18.9
      - ps
      - at most 60
      - extracted core
@@ -454,7 +457,7 @@ simulations at the same corner. Every figure meets its limit.
    * - Bias settling after a supply ramp
      - 10.67
      - 10.85
-     - 10.95
+     - 10.96
      - us
      - at most 20
      - extracted core
@@ -477,7 +480,7 @@ simulations at the same corner. Every figure meets its limit.
      - headroom
    * - Stretch factor at ss, 1.62 V, 85 C
      -
-     - 14.023
+     - 14.030
      -
      -
      -
@@ -485,7 +488,31 @@ simulations at the same corner. Every figure meets its limit.
      - stretch
    * - INL at ss, 1.62 V, 85 C
      -
-     - 0.42
+     - 0.48
+     -
+     - % of span
+     - 1.0
+     - extracted core
+     - stretch
+   * - INL at ss, 1.98 V, 85 C
+     -
+     - 0.40
+     -
+     - % of span
+     - 1.0
+     - extracted core
+     - stretch
+   * - Stretch factor at ff, 1.62 V, 85 C
+     -
+     - 13.657
+     -
+     -
+     - 13.58 to 14.42
+     - extracted core
+     - stretch
+   * - INL at ff, 1.62 V, 85 C
+     -
+     - 0.67
      -
      - % of span
      - 1.0
@@ -552,8 +579,10 @@ Main curves
    :alt: Stretched time and its INL at the three corners
 
 Stretched time against the input interval at tt, ss_cold and ff_hot (dots from the ``stretch``
-bench on the extracted core, lines from the model of the ``model`` bench at the same corner),
-and the residual from the best-fit line in % of span.
+bench, which converts through PHOTON and CLK with the extracted core, lines from the model of
+the ``model`` bench at the same corner), and the residual from the best-fit line in % of span.
+The scatter at ff_hot is the simulator's tolerance on the comparator's fall, about 0.2 % of
+span.
 
 .. image:: datasheet_codes.png
    :alt: Codes of the 16 intervals at the three corners
@@ -584,14 +613,15 @@ Where the figures come from
 
 Every figure of the table and every plot comes from one run of ``.ci/run`` (``make test``,
 which runs ``signoff run --release`` on ``signoff/demi_stretch.toml`` and
-``signoff/ds_core.toml``) in a fresh clone of commit 5b494cc on 8 cores, which took
-26 minutes and ended SIGNOFF PASS for both configurations. The plots are drawn by
+``signoff/ds_core.toml``) in a fresh clone of commit 75426cd on 8 cores, which took
+31 minutes and ended SIGNOFF PASS for both configurations. The plots are drawn by
 ``python3 doc/plot_datasheet.py build/signoff/demi_stretch`` from that run's folder, except
 the layout, which the same script draws from ``build/layout/ds_core.gds``. The comparator's
 delay is printed by the ``model`` bench from its block simulations, and the stretch factor at
-ss, 1.62 V, 85 C by the ``stretch`` bench that holds the INL row there. The sigma of the code
-offset is the sigma of the ``intercept_ns`` that the ``stretch`` bench prints for each of its
-30 samples at tt (0.73 ns), divided by the stretch factor and by 286 ps.
+ss, 1.62 V, 85 C and at ff, 1.62 V, 85 C by the ``stretch`` bench that holds the rows there.
+The sigma of the code offset is the sigma of the ``intercept_ns`` that the ``stretch`` bench
+prints for each of its 30 samples at tt (0.79 ns), divided by the stretch factor and by
+286 ps.
 
 The real-number model
 ---------------------
@@ -642,16 +672,18 @@ Known limits
   ss_cold, where the decision latch resolves slowly. About one photon in a thousand there has
   its stop moved by more than 14 ps (``resolution`` bench run outside CI). The row
   ``late_decision_odds`` judges ss, 1.62 V, 85 C, where it is 2.0e-4.
-- Mismatch of the arming delay stage moves the arming delay by a sigma of about
-  34 ps at ss, 1.62 V, 85 C (30 samples of the ``timeout`` bench).
+- Mismatch of the arming delay stage moves the arming delay by a sigma of 36 ps at ss, 1.62 V,
+  85 C and 52 ps at ss_cold (30 samples of the ``timeout`` bench each).
 - The jitter is an estimate from ``.noise`` analyses of the source, the sink, the comparator
   and the reset switch, because ngspice has no periodic noise analysis and its devices make no
   noise in a transient.
 - The source's output resistance is 20 to 23 MOhm over the corners (``model`` bench, DC
   sweeps of CAP) against the 25 MOhm planned for it. The stretch factor and INL rows hold.
+- The stretch factor is lowest at ff, 1.62 V, 85 C, a crossing of the supply and temperature
+  ranges: 13.657 against the lower limit of 13.58 (``stretch`` bench).
 - The constant code offset is not trimmed.
 - The model's comparator has one delay for every ramp, and its stretch line is straighter than
-  the transistors' (INL under 0.01 % of span against 0.16 to 0.42 %). Use the transistor
+  the transistors' (INL under 0.01 % of span against 0.27 to 0.42 %). Use the transistor
   benches for linearity.
 - The arming delay stage draws about 7 uA from VDDD at all times, which the analog power
   leaves out.

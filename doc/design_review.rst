@@ -318,6 +318,12 @@ the comparator and of fine mode (R22 to R26) are not built yet.
        ``boundary_monotonic_slow_hot`` (30 ps of stretched time); ``resolution`` bench:
        ``late_decision_odds`` at ss, 1.62 V, 85 C. The window before this change gives a
        fall of 77 ps at tt and 215 ps at ss, 1.62 V, 85 C in the same deck (run by hand).
+   * - R27
+     - Intervals near the arming delay reach the drivers as short pulses and shrink there:
+       0.99 % INL at ss_cold.
+     - fails a row
+     - CHARGE carries the start, DISCHARGE the stop, down separate chains.
+     - ``stretch`` bench through PHOTON and CLK: every stretch row.
    * - W1
      - Weighing a synchroniser that decides one clock sooner needs the kit flop's resolution
        time constant at the slow corners. The ``resolution`` bench fits about 90 ps at ss,

@@ -368,6 +368,21 @@ Timeout margin at 1.98 V and 85 C
    (0.09 %) but the extracted margin at ss, 1.98 V, 85 C was 3.89 ns. l = 0.6 gives 0.31 % and
    k = 13.89 there on the schematic, and margins of 6.20 and 4.55 ns in CI (extracted core).
 
+Short intervals lost in the window
+   CHARGE was the ``and3`` of ``seen_late`` and ``stop_b``, so an interval near the arming delay
+   reached the drivers as a pulse that short. Its fall came while its rise was still settling
+   in the ``and3``, and the source gate of the shortest interval closed 8 ps early at tt and
+   33 ps early at ss_cold against the longer ones. Through PHOTON and CLK with the extracted
+   core (the ``stretch`` bench as it is now, run on the previous window with ``signoff sim``)
+   the INL was 0.54 % at tt, 0.99 % at ss_cold, 0.52 % at ss, 1.98 V, 85 C and 0.69 % at ff,
+   1.62 V, -20 C, while the bench that drove CHARGE and DISCHARGE from sources gave 0.37 % at
+   tt. CHARGE now falls a buffer and an inverter after the stop, and the drivers end the
+   charge from DISCHARGE down a chain of their own, so the pulse exists only at the source
+   gate. With DISCHARGE still from its ``nor2`` the gate offset ran from -4 ps at tt to +40 ps
+   at ss_cold, because the ``nor2``'s stacked PMOS is slow there. DISCHARGE now comes from an
+   ``and3`` like CHARGE's, and ``seen_late`` carries the same loads as ``stop``. The offset is
+   then -46, -50 and -34 ps (tt, ss_cold, ff_hot) and stays within 7 ps over each sweep.
+
 Model
 -----
 
@@ -427,6 +442,22 @@ Stretch bench too slow on the extracted core
    with 10 ps steps at reltol 1e-4 within 4.4 ps (scratch run at tt), and a run takes about
    70 s. The option is set after each ``reset``, because ``reset`` restores the default: the
    first try set it before the loop, and its results matched those of the default reltol.
+
+Stretch bench through the window
+   Converting through PHOTON and CLK put the window and the drivers into every time step, and
+   their edges, not the ramp, set the step count. At the old settings a run took about 190 s
+   of CPU, and the bench runs 37 times in CI. The clock now gives only the edges that bear on
+   the photon, the search trials keep the reset closed, the steps may grow to 1 ns on the
+   linear discharge (the stretched times move by less than 8 ps) and reltol is 3e-4 with
+   chgtol 1e-15 (k within 0.01 % and INL within 0.01 % of span of reltol 1e-4). A run takes
+   about 100 s. Two other benches gave the time back. The ``timeout`` bench searches the
+   arming delay on the first clock edge, so each trial ends at 3.5 ns instead of 7.5 ns at
+   its 20 ps step, with the same arming delays at every corner and crossing. The
+   ``boundary`` bench also steps up to 1 ns on the discharge, and the ``armed`` bench releases
+   the reset 1 ns into its run instead of 6 ns, with the same levels to the microvolt. The
+   comparator's trip shift comes from the ``trip`` bench, which runs only the model's DC sweep
+   of the comparator, because the planted divider fault reran the whole ``model`` bench at
+   every corner.
 
 Metastable stop flop in the timeout bench
    The ``timeout`` bench took its clock-to-stop delay from a photon on the boundary that its

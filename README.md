@@ -37,48 +37,55 @@ comparator, the window with its arming delay stage and the drivers are still sch
 estimated wire loads, and the `headroom` bench holds the schematic bias and source so that it
 can read each device's Vdsat. Every figure below comes from `.ci/run` (`make test`, which runs
 `signoff run --release` on `signoff/demi_stretch.toml` and `signoff/ds_core.toml`) in a fresh
-clone of commit 5b494cc, on 8 cores, from the bench named in the last column. That run took
-26 minutes and 162 CPU-minutes (`/usr/bin/time -v bash .ci/run`) and ended
-SIGNOFF PASS for both configurations, with `signoff/pending` empty. The corners are tt
+clone of commit 75426cd, on 8 cores, from the bench named in the last column. That run took
+31 minutes and 213 CPU-minutes (`/usr/bin/time -v bash .ci/run`), over the 30 minutes and 170
+CPU-minutes that CI aims at (see Known limits), and ended SIGNOFF PASS for both
+configurations, with `signoff/pending` empty. The corners are tt
 (1.8 V, 25 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C).
 
 | figure | limit | tt | ss_cold | ff_hot | view | bench |
 |---|---|---|---|---|---|---|
-| stretch factor k | 13.58 to 14.42 | 13.996 | 14.135 | 13.856 | extracted core | stretch |
-| stretched-time INL (% of span) | 1.0 | 0.37 | 0.22 | 0.16 | extracted core | stretch |
-| mismatch sigma/mean of k, 30 samples | 0.01 | 0.0056 | | | extracted core | stretch |
-| code error of 16 intervals (LSB) | 1.0 at tt, 1.5 | 0.508 | 0.508 | 0.492 | extracted core | convert |
+| stretch factor k | 13.58 to 14.42 | 14.021 | 14.157 | 13.869 | extracted core | stretch |
+| stretched-time INL (% of span) | 1.0 | 0.42 | 0.37 | 0.27 | extracted core | stretch |
+| mismatch sigma/mean of k, 30 samples | 0.01 | 0.0059 | | | extracted core | stretch |
+| code error of 16 intervals (LSB) | 1.0 at tt, 1.5 | 0.458 | 0.458 | 0.458 | extracted core | convert |
 | 16 codes monotonic | 1 | 1 | 1 | 1 | extracted core | convert |
-| constant code offset before trim (LSB) | reported | 1.23 | 1.23 | 0.60 | extracted core | convert |
-| analog power at 10 MS/s, full scale (uW) | 250 | 193.6 | | | extracted core | power |
-| model's k against the transistors' (%) | 1 | 0.56 | 0.18 | 0.07 | model, extracted core | model |
+| constant code offset before trim (LSB) | reported | 1.10 | 1.10 | 0.47 | extracted core | convert |
+| analog power at 10 MS/s, full scale (uW) | 250 | 193.7 | | | extracted core | power |
+| model's k against the transistors' (%) | 1 | 0.50 | 0.11 | 0.15 | model, extracted core | model |
 | input-referred jitter, estimate from .noise (ps rms) | 15 (stretch) | 9.80 | 9.29 | 10.45 | extracted core | jitter |
-| code-density DNL of 100,000 photons (LSB) | 0.3 (stretch) | 0.023 | 0.017 | 0.023 | model | density |
+| code-density DNL of 100,000 photons (LSB) | 0.3 (stretch) | 0.029 | 0.059 | 0.058 | model | density |
 | failed checks of the logic bench | 0 | 0 | | | RTL and model | logic |
 | unknown outputs after reset | 0 | 0 | | | RTL and model | logic |
 | worst setup slack, slow corner, 5 % derate (ns) | 0 | 0.320 | | | routed logic | flow |
 | worst hold slack, fast corner, 5 % derate (ns) | 0 | 0.207 | | | routed logic | flow |
 | routing violations | 0 | 0 | | | routed logic | flow |
-| stretch factor of the core alone | 13.58 to 14.42 | 14.083 | 14.201 | 13.876 | extracted core | core |
+| stretch factor of the core alone | 13.58 to 14.42 | 14.111 | 14.205 | 13.881 | extracted core | core |
 
 The arming delay d sets the converted range, d to 4 ns + d. It is 0.312 ns at tt, 0.378 ns at
 ss_cold and 0.280 ns at ff_hot, and 0.268 to 0.378 ns over every crossing of the
 specification's ranges (see below), so the range is 0.268 to 4.38 ns at its widest against the
 specification's 0.3 to 4.3 ns. The 16 intervals run from 0.65 to 4.15 ns. At tt they give the
-codes 3 4 5 6 7 8 8 9 10 11 12 13 13 14 15 16. The constant code offset is not trimmed. Over
+codes 3 4 5 6 7 7 8 9 10 11 12 12 13 14 15 16. The constant code offset is not trimmed. Over
 the 30 mismatch samples of the `stretch` bench at tt the intercept of stretched against input
-time, which carries the preset, the delays and the comparator offset, has a mean of 6.87 ns and
-a sigma of 0.73 ns, so the code offset before trim varies by 0.18 LSB (sigma) around the 1.23
+time, which carries the preset, the delays and the comparator offset, has a mean of 6.54 ns and
+a sigma of 0.79 ns, so the code offset before trim varies by 0.20 LSB (sigma) around the 1.10
 LSB that the `convert` bench finds at tt. The jitter is an estimate from `.noise` analyses of
 the source, the sink, the comparator and the reset switch, because ngspice has no periodic
 noise analysis and its devices are silent in a transient.
 
+The `stretch` bench converts through the PHOTON and CLK ports of the whole converter. It finds
+the arming delay by six halvings to 5 ps, then converts 21 intervals from 10 ps above it to
+4.3 ns, or to 20 ps inside the converted range where that ends lower (4.29 ns at tt and
+4.25 ns at ff_hot). The interval is read at the ports, from PHOTON rising to the clock edge
+that stops the charge, and the stretched time from that edge to COMP falling.
+
 The `model` bench simulates the blocks at its corner, writes the parameters of the real-number
-model `model/ds_model.sv`, runs the model over the 21 intervals of the `stretch` bench and runs
-those intervals on transistors itself. The model's codes of the 16 intervals carry an offset of
-1.02, 0.97 and 0.42 LSB (tt, ss_cold, ff_hot) against the transistors' 1.23, 1.23 and 0.60, and
-its margin to the timeout is 9.63, 8.81 and 12.62 ns against the `timeout` bench's 8.59, 7.27
-and 12.03 ns. The `density` bench runs the model and the logic's RTL over 100,000 seeded
+model `model/ds_model.sv`, runs the `stretch` bench's sweep on transistors itself and the
+model over the same intervals. The model's codes of the 16 intervals carry an offset of 1.10,
+1.10 and 0.55 LSB (tt, ss_cold, ff_hot) against the transistors' 1.10, 1.10 and 0.47, and its
+margin to the timeout is 9.29, 8.23 and 12.26 ns against the `timeout` bench's 9.02, 8.27 and
+12.33 ns. The `density` bench runs the model and the logic's RTL over 100,000 seeded
 photons with the jitter of the `jitter` deck at its corner.
 
 ![One conversion at tt](doc/conversion_tt.png)
@@ -95,8 +102,18 @@ copies the IREF line's unit current through two mirrors to about 55 uA, which di
 um square MIM and its detector from VDDD, so most of the arming delay follows IREF and the MIM
 rather than the gate delay. The stop is not taken from the latch. It is the clock edge delayed
 by three buffers and gated by the latch, so a decision still resolving moves it only when it
-takes longer than that allowance. The start path repeats the stop path's cells, and the
-interval at the switch gates is within 12 ps of the applied one in the `convert` bench.
+takes longer than that allowance.
+
+CHARGE carries only the start of the charge to the drivers and DISCHARGE only the stop. Both
+rise through like `and3` gates, and the drivers take each down a chain of its own and join them
+only at the source switch's gate, so no pulse as short as the interval passes through a chain
+of gates. Over each sweep of the `stretch` bench, the shortest interval included, the source
+gate is open for the interval less 41 to 47 ps at tt, 42 to 50 ps at ss_cold and 30 to 34 ps
+at ff_hot, and less 19 to 83 ps over its 30 mismatch samples at tt, each sample within a few
+picoseconds of its own offset. Scratch runs of a deck that drives CHARGE and DISCHARGE from
+bench edges, as the `timeout` bench does, opened the gate for the interval less 31 ps at tt,
+33 ps at ss_cold, 30 ps at ff_hot and 44 ps at ss, 1.98 V, 85 C, so the `timeout` bench
+charges at least as long as the converter.
 
 The `boundary` bench converts photons in 10 ps steps over 100 ps on either side of the
 arming boundary, through the real window and drivers into the core and the comparator, and
@@ -117,30 +134,34 @@ of the supply and temperature ranges that the locked corners miss.
 |---|---|---|---|---|---|---|
 | source_headroom | smallest Vsd - Vdsat of the source stack, CAP at 1.0 V (mV, schematic) | at least 50 | 85.0 | 72.3 | 66.0 | headroom |
 | source_headroom_slow_hot, _fast_low | the same at ss 1.62 V 85 C and at ff 1.62 V -20 C (mV) | at least 50 | | 74.0 | 78.0 | headroom |
-| stretch_inl_slow_hot | stretched-time INL at ss 1.62 V 85 C (% of span) | 1.0 | | 0.42 | | stretch |
+| stretch_inl_slow_hot | stretched-time INL at ss 1.62 V 85 C (% of span) | 1.0 | | 0.48 | | stretch |
+| stretch_inl_slow_high_hot | the same at ss 1.98 V 85 C (% of span) | 1.0 | | 0.40 | | stretch |
+| stretch_factor_fast_low_hot | stretch factor k at ff 1.62 V 85 C | 13.58 to 14.42 | | | 13.657 | stretch |
+| stretch_inl_fast_low_hot | stretched-time INL at ff 1.62 V 85 C (% of span) | 1.0 | | | 0.67 | stretch |
 | arming_delay | shortest photon lead that stops on the edge (ns) | 0.25 to 0.40 | 0.312 | 0.378 | 0.280 | timeout |
 | arming_delay_slow_hot, _fast_low | the same at ss 1.62 V 85 C and at ff 1.62 V -20 C (ns) | 0.25 to 0.40 | | 0.378 | 0.276 | timeout |
-| timeout_margin | comparator fall to the last deciding clock, 4 ns + d (ns) | at least 4 | 8.59 | 7.27 | 12.03 | timeout |
-| timeout_margin_samples | the same, least of 30 samples (ns) | above 0 | | 5.26 | | timeout |
-| timeout_margin_slow_hot | the same at ss 1.62 V 85 C (ns) | at least 4 | | 6.20 | | timeout |
-| timeout_margin_slow_hot_samples | the same, least of 30 samples at ss 1.62 V 85 C (ns) | above 0 | | 4.26 | | timeout |
-| timeout_margin_slow_high_supply | the same at ss 1.98 V -20 C (ns) | at least 4 | | 6.02 | | timeout |
-| timeout_margin_slow_high_hot | the same at ss 1.98 V 85 C (ns) | at least 4 | | 4.55 | | timeout |
-| cap_peak | highest CAP level at 4 ns + d (V) | at most 1.0 | 0.850 | 0.836 | 0.865 | timeout |
-| boundary_monotonic | largest fall of stretched time across the arming boundary (ps) | at most 30 | -135.9 | -117.5 | -134.7 | boundary |
-| boundary_monotonic_slow_hot | the same at ss 1.62 V 85 C (ps) | at most 30 | | -125.7 | | boundary |
+| timeout_margin | comparator fall to the last deciding clock, 4 ns + d (ns) | at least 4 | 9.02 | 8.27 | 12.33 | timeout |
+| timeout_margin_samples | the same, least of 30 samples (ns) | above 0 | | 4.02 | | timeout |
+| timeout_margin_slow_hot | the same at ss 1.62 V 85 C (ns) | at least 4 | | 7.35 | | timeout |
+| timeout_margin_slow_hot_samples | the same, least of 30 samples at ss 1.62 V 85 C (ns) | above 0 | | 3.86 | | timeout |
+| timeout_margin_slow_high_supply | the same at ss 1.98 V -20 C (ns) | at least 4 | | 6.45 | | timeout |
+| timeout_margin_slow_high_hot | the same at ss 1.98 V 85 C (ns) | at least 4 | | 4.95 | | timeout |
+| cap_peak | highest CAP level at 4 ns + d (V) | at most 1.0 | 0.848 | 0.831 | 0.863 | timeout |
+| boundary_monotonic | largest fall of stretched time across the arming boundary (ps) | at most 30 | -134.5 | -132.8 | -129.6 | boundary |
+| boundary_monotonic_slow_hot | the same at ss 1.62 V 85 C (ps) | at most 30 | | -132.2 | | boundary |
 | late_decision_odds | photons whose stop the decision latch moves by more than 14 ps, at ss 1.62 V 85 C | at most 0.001 | | 2.0e-4 | | resolution |
-| armed_margin | CAP at rest less the static trip, least of 30 samples (mV) | above 0 | 5.47 | 5.57 | 4.98 | armed |
-| armed_margin_3sigma | mean less 3 sigma of that margin, 30 samples (mV) | above 0 | 2.20 | 2.55 | 1.47 | armed |
+| armed_margin | CAP at rest less the static trip, least of 30 samples (mV) | above 0 | 5.47 | 5.57 | 4.96 | armed |
+| armed_margin_3sigma | mean less 3 sigma of that margin, 30 samples (mV) | above 0 | 2.20 | 2.54 | 1.46 | armed |
 | reset_pedestal | step of CAP at reset release (mV) | -2 to 2 | -1.17 | -1.16 | -0.91 | armed |
 | long_wait | code change after a dark wait past the armed timeout | 0 | 0 | 0 | 0 | history |
-| rest_history | stretched time of the first frame after the start and after the armed timeout against a later one (ps) | at most 60 | 14.3 | 21.6 | 5.5 | history |
-| powerup_settle | bias settled after 10 ns, 1 us and 100 us supply ramps (us) | at most 20 | 10.85 | 10.95 | 10.67 | powerup |
+| rest_history | stretched time of the first frame after the start and after the armed timeout against a later one (ps) | at most 60 | 15.4 | 18.9 | 12.8 | history |
+| powerup_settle | bias settled after 10 ns, 1 us and 100 us supply ramps (us) | at most 20 | 10.85 | 10.96 | 10.67 | powerup |
 | powerup_comparator | comparator high at the end of each ramp | 1 | 1 | 1 | 1 | powerup |
-| comparator_trip_shift | static trip of the comparator less VREF - 12 mV (mV, schematic) | -3 to 3 | -0.375 | -0.125 | -0.625 | model |
+| comparator_trip_shift | static trip of the comparator less VREF - 12 mV (mV, schematic) | -3 to 3 | -0.375 | -0.125 | -0.625 | trip |
 
 The armed-margin sigma over 30 samples is 2.9 to 3.5 mV, which is mostly the comparator's
-offset. The `powerup` bench also follows the arming delay stage's own bias line, which
+offset. The `trip` bench runs only the model's DC sweep of the comparator, so the planted divider fault
+that it catches does not rerun the `model` bench's transistor sweep. The `powerup` bench also follows the arming delay stage's own bias line, which
 settles with the others.
 
 ### The drawn core
@@ -163,31 +184,31 @@ The picture is drawn by `python3 doc/plot_layout.py` from `build/layout/ds_core.
 
 ### Crossed corners
 
-The `timeout` bench was run at every crossing of the specification's supply and temperature
-ranges, the digital supply following the analog one, on the extracted core. Six of the eight
-crossings are runs of the CI run above (the locked corners and the rows at crossings). The
-other two, ff at 1.62 V and 85 C and ff at 1.98 V and -20 C, were run once with `signoff sim`
-on the same sources.
+The `timeout` and `stretch` benches were run at every crossing of the specification's supply
+and temperature ranges, the digital supply following the analog one, on the extracted core.
+The figures marked CI come from the CI run above (the locked corners and the rows at
+crossings). The others were run once with `signoff sim` on the sources of commit 75426cd.
 
-| crossing | arming delay (ns) | clock to stop (ns) | stretched time (ns) | timeout margin (ns) | source |
-|---|---|---|---|---|---|
-| ss, 1.62 V, -20 C (ss_cold) | 0.378 | 0.942 | 67.79 | 7.27 | CI |
-| ss, 1.62 V, 85 C | 0.378 | 0.907 | 68.90 | 6.20 | CI |
-| ss, 1.98 V, -20 C | 0.353 | 0.608 | 69.37 | 6.02 | CI |
-| ss, 1.98 V, 85 C | 0.361 | 0.635 | 70.82 | 4.55 | CI |
-| ff, 1.62 V, -20 C | 0.276 | 0.622 | 64.39 | 10.99 | CI |
-| ff, 1.62 V, 85 C | 0.276 | 0.628 | 60.30 | 15.07 | signoff sim |
-| ff, 1.98 V, -20 C | 0.268 | 0.443 | 65.40 | 10.15 | signoff sim |
-| ff, 1.98 V, 85 C (ff_hot) | 0.280 | 0.478 | 63.49 | 12.03 | CI |
+| crossing | arming delay (ns) | clock to stop (ns) | stretched time (ns) | timeout margin (ns) | timeout source | k | INL (% of span) | stretch source |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, -20 C (ss_cold) | 0.378 | 1.146 | 66.58 | 8.27 | CI | 14.157 | 0.37 | CI |
+| ss, 1.62 V, 85 C | 0.378 | 1.107 | 67.54 | 7.35 | CI | 14.030 | 0.48 | CI |
+| ss, 1.98 V, -20 C | 0.353 | 0.739 | 68.81 | 6.45 | CI | 14.238 | 0.24 | signoff sim |
+| ss, 1.98 V, 85 C | 0.361 | 0.775 | 70.27 | 4.95 | CI | 14.136 | 0.40 | CI |
+| ff, 1.62 V, -20 C | 0.276 | 0.746 | 63.70 | 11.55 | CI | 13.873 | 0.48 | signoff sim |
+| ff, 1.62 V, 85 C | 0.276 | 0.754 | 59.60 | 15.65 | signoff sim | 13.657 | 0.67 | CI |
+| ff, 1.98 V, -20 C | 0.268 | 0.538 | 64.90 | 10.56 | signoff sim | 13.969 | 0.41 | signoff sim |
+| ff, 1.98 V, 85 C (ff_hot) | 0.280 | 0.580 | 63.09 | 12.33 | CI | 13.869 | 0.27 | CI |
 
 Every crossing keeps more than one clock of margin. The least is at ss, 1.98 V and 85 C,
 which is held by the row `timeout_margin_slow_high_hot`. There the step of CAP at the stop
 used to grow with the supply, because the sink's dump node sat near VDDA - 0.7 V and SNKOUT
-brought its charge to CAP at every stop (`doc/failures.rst`).
+brought its charge to CAP at every stop (`doc/failures.rst`). The stretch factor is lowest at
+ff, 1.62 V and 85 C, 0.6 % above its limit, where the source has the least room over CAP's
+swing. Rows hold k and the INL there and the INL at both slow hot crossings.
 
-The stretch factor, the INL, the armed margin and the headroom at the crossings that no row
-holds were not run again on this design. The table of them in earlier releases came from the
-window and sink before this change.
+The armed margin and the headroom at the crossings that no row holds were not run again on
+this design.
 
 ## Known limits
 
@@ -208,9 +229,10 @@ of the arming boundary see their stop up to 470 ps late (`resolution` bench run 
 CI, 1.0e-3 of photons moved by more than 14 ps). The row `late_decision_odds` judges the
 ss, 1.62 V, 85 C crossing only.
 
-The arming delay stage is small, so its mismatch moves the arming delay by a sigma of about
-34 ps at ss, 1.62 V, 85 C (30 samples of the `timeout` bench, 0.30 to 0.44 ns). The margin to
-the timeout in every sample stays above 4.26 ns there.
+The arming delay stage is small, so its mismatch moves the arming delay by a sigma of 36 ps at
+ss, 1.62 V, 85 C and 52 ps at ss_cold (30 samples of the `timeout` bench each, 0.35 to 0.49 ns
+and 0.34 to 0.54 ns). The margin to the timeout in every sample stays above 3.86 ns and
+4.02 ns there.
 
 The source's output resistance, measured with the rest of CAP's node by the DC sweeps of the
 `model` bench, is 20 to 23 MOhm over the corners against a planned floor of 25 MOhm. Over the
@@ -223,6 +245,19 @@ because the source's switched node takes 2.5 % off the ratio.
 
 The window's arming delay stage draws about 7 uA of static current from VDDD, which the
 `power` bench does not count, because it measures VDDA.
+
+At ff_hot the stretched times of the `stretch` bench scatter by about 0.2 % of span around a
+smooth curve, which is the simulator's tolerance (reltol 3e-4) on the comparator's fall. A
+`signoff sim` run at reltol 1e-4 gives 0.16 % INL there against the 0.27 % of CI, with the same
+k, in 1.5 times the CPU time.
+
+CI took 213 CPU-minutes and 31 minutes on 8 cores in the run above, against the 170
+CPU-minutes and 30 minutes that it aims at. The `stretch` bench converts through the window and
+the drivers, whose edges set its time step, and its 36 runs (30 of them the mismatch samples of
+`stretch_mismatch`) take about 59 minutes of it; the `timeout` bench takes 38, `history` 26,
+`convert` 20 and `armed` 17. Looser tolerances on the `stretch` bench halve its time but
+scatter the stretched times by up to 0.4 ns, and larger steps on the `convert` bench saved
+12 %, so neither was taken.
 
 ## Set-up and use
 
@@ -249,7 +284,7 @@ configurations:
 
     make test
 
-The sign-off takes about 25 minutes on 8 cores. While you work on one bench, run it
+The sign-off takes about 31 minutes on 8 cores. While you work on one bench, run it
 at one corner with `signoff sim signoff/demi_stretch.toml BENCH --corner tt`.
 
 The sequencer `ds_control` goes through the stock OpenROAD flow for sky130hd at 250 MHz
