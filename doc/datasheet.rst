@@ -63,7 +63,7 @@ Ports
      - reference current, from a PMOS mirror on the chip
    * - VREF
      - input
-     - 0.60 V
+     - 0.60 V, through at most 200 Ohm with 10 pF at the pin
      - reset level of CAP and reference of the comparator's threshold
    * - PHOTON
      - input
