@@ -4,7 +4,6 @@ Demi-stretch stretch factor and linearity through the photon and clock ports
 .include $ROOT/benches/references.inc
 
 .param tedge=100p
-.param treset=0.8n
 .param tarm=1.2n
 
 * clock, reset, arm and photon through 50 Ohm, with 100 ps edges
@@ -13,7 +12,8 @@ Demi-stretch stretch factor and linearity through the photon and clock ports
 * stays high, because a later edge can no longer move the stop.
 vclock clock_source 0 pwl(0 0 6n 0 6.1n {vddd})
 rclock clock_source clk 50
-vreset reset_source 0 pwl(0 {vddd} {treset} {vddd} {treset+tedge} 0)
+* The reset stays closed through the search below and is released at 0.8 ns for the conversions.
+vreset reset_source 0 pwl(0 {vddd} 1n {vddd})
 rreset reset_source reset_in 50
 varm arm_source 0 pwl(0 0 {tarm} 0 {tarm+tedge} {vddd})
 rarm arm_source arm_in 50
@@ -49,7 +49,6 @@ set supply_level = "$&supply"
 * Each trial stops at 7.5 ns, after the slowest stop. The reset stays closed, because CAP has
 * no bearing on the decision. Every run ends off the nanosecond grid, where ngspice can stall
 * on a last step of 1e-23 s.
-alter @vreset[pwl] = [ 0 $supply_level 1e-9 $supply_level ]
 setplot const
 let search_low = 0.18e-9
 let search_high = 0.50e-9
@@ -93,7 +92,7 @@ let count = ceil((top - first) / 0.2e-9 - 1e-6) + 1
 let pitch = (top - first) / (count - 1)
 echo "intervals $&count" >> stretch.dat
 
-* release the reset at 0.8 ns again, as the source line above does
+* release the reset at 0.8 ns
 alter @vreset[pwl] = [ 0 $supply_level 0.8e-9 $supply_level 0.9e-9 0 ]
 
 * end each conversion once the comparator falls after the stop

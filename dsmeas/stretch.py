@@ -100,13 +100,13 @@ def read_sweep(path):
 
 
 def report(sweep):
-    """Print the sweep and return (k, INL in % of span)."""
+    """Print the sweep and return (k, INL in % of span, intercept in seconds)."""
     k, inl = stretch_fit(sweep.applied, sweep.stretched)
-    slope, intercept = k, stretch_intercept(sweep.applied, sweep.stretched)
+    intercept = stretch_intercept(sweep.applied, sweep.stretched)
     print("stretch: conversions through PHOTON and CLK, interval at the ports and at the source gate")
     print("  applied (ns)  gate (ns)  gate less applied (ps)  stretched (ns)  from the line (ps)")
     for applied, gate, stretched in zip(sweep.applied, sweep.gates, sweep.stretched):
-        residual = stretched - (slope * applied + intercept)
+        residual = stretched - (k * applied + intercept)
         gate_text = "      none" if np.isnan(gate) else f"{gate * 1e9:10.4f}"
         offset_text = "none" if np.isnan(gate) else f"{(gate - applied) * 1e12:.1f}"
         print(f"  {applied * 1e9:12.4f}  {gate_text}  {offset_text:>22s}  {stretched * 1e9:14.3f}"
@@ -119,15 +119,15 @@ def report(sweep):
         offsets = (sweep.gates - sweep.applied)[opened]
         print(f"gate_offset_min_ps = {np.min(offsets) * 1e12:.2f}")
         print(f"gate_offset_max_ps = {np.max(offsets) * 1e12:.2f}")
-    return k, inl
+    return k, inl, intercept
 
 
 def measure(folder):
     sweep = read_sweep(folder / "stretch.dat")
     check_log_file(folder / "run.log", analyses=sweep.analyses())
-    k, inl = report(sweep)
+    k, inl, intercept = report(sweep)
     print(f"k = {k:.5f}")
     print(f"inl_pct = {inl:.4f}")
     # The intercept carries the preset, the delays and the comparator offset, so its spread over
     # mismatch samples, in 4 ns clocks, is the spread of the constant code offset.
-    print(f"intercept_ns = {stretch_intercept(sweep.applied, sweep.stretched) * 1e9:.4f}")
+    print(f"intercept_ns = {intercept * 1e9:.4f}")
